@@ -1,0 +1,25 @@
+NYARC acquisition from enable
+.include bridge.inc
+.include ../analog/core.spice
+.include ../analog/nyarc.spice
+.include logic.inc
+.param vin=0.04 tsign=0 tsteps=0
+.include analog.inc
+
+* host: reset, then start
+vrst rsts 0 pwl(0 0 200n 0 201n {vdd})
+rrst rsts rst_n 1k
+vstart starts 0 pwl(0 0 400n 0 401n {vdd})
+rstart starts start 1k
+
+* logic drives en; dither held off so that each period's code is steady
+xlogic vdd 0 rst_n start ref phase out_a out_b en ldth0 ldth1 valid busy error
++ code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
+xd0 dth0 vdd 0 sg13g2_tielo
+xd1 dth1 vdd 0 sg13g2_tielo
+
+.control
+save v(ref) v(phase) v(out_a) v(out_b) v(en)
+tran 5n 26u
+wrdata acquire.txt v(ref) v(phase) v(out_a) v(out_b) v(en)
+.endc

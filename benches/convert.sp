@@ -1,0 +1,62 @@
+NYARC whole-circuit conversion
+.include bridge.inc
+.include ../analog/core.spice
+.include ../analog/nyarc.spice
+.include logic.inc
+.param vin=0 tsign=0 tsteps=0
+.include analog.inc
+
+* host: reset, then one start pulse
+vrst rsts 0 pwl(0 0 200n 0 201n {vdd})
+rrst rsts rst_n 1k
+vstart starts 0 pwl(0 0 400n 0 401n {vdd} 1.4u {vdd} 1.401u 0)
+rstart starts start 1k
+
+* parameter probes for the control block
+vpvin pvin 0 {vin}
+vpvdd pvdd 0 {vdd}
+
+* conversion logic in cosimulation, with its kit buffers
+xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
++ code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
+
+.control
+save v(pvin) v(pvdd) v(ref) v(en) v(valid) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+
+* run until valid, then 30 ns more for the code to be read
+stop when v(valid) > 0.6
+tran 5n 70u
+let tvalid = time[length(time) - 1]
+let tread = tvalid + 30n
+delete all
+stop when time > $&tread
+resume
+let tread = tvalid + 20n
+let vdd = v(pvdd)[0]
+let half = vdd / 2
+meas tran b0 find v(code0) at=$&tread
+meas tran b1 find v(code1) at=$&tread
+meas tran b2 find v(code2) at=$&tread
+meas tran b3 find v(code3) at=$&tread
+meas tran b4 find v(code4) at=$&tread
+meas tran b5 find v(code5) at=$&tread
+meas tran b6 find v(code6) at=$&tread
+meas tran b7 find v(code7) at=$&tread
+meas tran b8 find v(code8) at=$&tread
+meas tran b9 find v(code9) at=$&tread
+meas tran b10 find v(code10) at=$&tread
+meas tran b11 find v(code11) at=$&tread
+meas tran b12 find v(code12) at=$&tread
+meas tran err find v(error) at=$&tread
+meas tran tref0 when v(ref)=$&half rise=34
+meas tran tref1 when v(ref)=$&half rise=98
+let code = (b0 > vdd/2)*1 + (b1 > vdd/2)*2 + (b2 > vdd/2)*4 + (b3 > vdd/2)*8 + (b4 > vdd/2)*16 + (b5 > vdd/2)*32 + (b6 > vdd/2)*64 + (b7 > vdd/2)*128 + (b8 > vdd/2)*256 + (b9 > vdd/2)*512 + (b10 > vdd/2)*1024 + (b11 > vdd/2)*2048 + (b12 > vdd/2)*4096
+let ideal = 4096 + v(pvin)[0] * 1770 / 0.08
+let code_error = abs(code - ideal) + 100000 * (err > vdd/2)
+let period = (tref1 - tref0) / 64
+let clocks = period / 3.90625n
+let dither_residue = 64 * (clocks - floor(clocks))
+print code ideal code_error
+print period clocks dither_residue
+print tvalid
+.endc

@@ -1,0 +1,24 @@
+NYARC supply current
+.include bridge.inc
+.include ../analog/core.spice
+.include ../analog/nyarc.spice
+.param vin=0 tsign=0 tsteps=0
+.include analog.inc
+.include loads.inc
+
+* enable from the logic's buffer, dither off
+xen en vdd 0 bench_en ton=100n
+xd0 dth0 vdd 0 sg13g2_tielo
+xd1 dth1 vdd 0 sg13g2_tielo
+
+.control
+save v(ref) i(vvdda) i(vvdd)
+tran 5n 12u
+meas tran t0 when v(ref)=0.6 rise=12
+meas tran t1 when v(ref)=0.6 rise=22
+meas tran qa integ i(vvdda) from=t0 to=t1
+meas tran qd integ i(vvdd) from=t0 to=t1
+let vdda_ua = -qa / (t1 - t0) * 1e6
+let vdd_ua = -qd / (t1 - t0) * 1e6
+print vdda_ua vdd_ua
+.endc

@@ -1,0 +1,151 @@
+"""Waveform measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+CLOCK_NS = 1e3 / 256
+FULL = 8192
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written as `wrdata FILE v(a) v(b) ...` into {name: list}, with 'time'."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path}: no waveform file")
+    columns = {"time": []} | {name: [] for name in names}
+    for number, line in enumerate(path.read_text().split("\n")):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * len(names):
+            raise MeasureError(f"{path}:{number + 1}: {len(words)} columns where {2 * len(names)} were expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number + 1}: not a number in {line.strip()[:60]!r}") from None
+        columns["time"].append(values[0])
+        for index, name in enumerate(names):
+            columns[name].append(values[2 * index + 1])
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    return columns
+
+
+def crossings(time, values, level, rising=True):
+    """Times where a waveform crosses a level, by linear interpolation."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def window(ref_rises, periods):
+    """The last whole REF periods of a run, as (start, end)."""
+    if len(ref_rises) < periods + 1:
+        raise MeasureError(f"REF rose {len(ref_rises)} times, fewer than the {periods + 1} that {periods} periods need")
+    return ref_rises[-periods - 1], ref_rises[-1]
+
+
+def high_time(rises, falls, start, end, high_at_start):
+    """Time that a logic signal spends high between start and end, from its edges."""
+    edges = sorted([(t, 1) for t in rises if start < t < end] + [(t, 0) for t in falls if start < t < end])
+    total, state, last = 0.0, high_at_start, start
+    for when, level in edges:
+        if state:
+            total += when - last
+        state, last = level, when
+    if state:
+        total += end - last
+    return total
+
+
+def level_at(time, values, when):
+    """A waveform's value at a time, by linear interpolation."""
+    for index in range(1, len(time)):
+        if time[index] >= when:
+            share = (when - time[index - 1]) / ((time[index] - time[index - 1]) or 1)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def phase_code(wave, vdd, periods):
+    """8192 times phase's high share of the last REF periods: the code that noiseless counting would give."""
+    half = vdd / 2
+    start, end = window(crossings(wave["time"], wave["ref"], half), periods)
+    rises = crossings(wave["time"], wave["phase"], half)
+    falls = crossings(wave["time"], wave["phase"], half, rising=False)
+    high = high_time(rises, falls, start, end, level_at(wave["time"], wave["phase"], start) > half)
+    return FULL * high / (end - start)
+
+
+def locked(wave, vdd, periods):
+    """Whether A and B each rose exactly once in every one of the last REF periods."""
+    half = vdd / 2
+    ref = crossings(wave["time"], wave["ref"], half)
+    start, end = window(ref, periods)
+    marks = [t for t in ref if start <= t <= end]
+    for name in ("out_a", "out_b"):
+        rises = crossings(wave["time"], wave[name], half)
+        for left, right in zip(marks, marks[1:]):
+            if sum(left <= t < right for t in rises) != 1:
+                return False
+    return True
+
+
+def period(wave, vdd, periods, name="ref"):
+    """Mean period of the last whole periods of a signal, in seconds."""
+    start, end = window(crossings(wave["time"], wave[name], vdd / 2), periods)
+    return (end - start) / periods
+
+
+def dither_residue(period_s):
+    """64 times the fractional part of T_L over the clock period: R1's figure of how far T_L sits from a whole clock count."""
+    clocks = period_s * 1e9 / CLOCK_NS
+    return 64 * (clocks - math.floor(clocks))
+
+
+def settled_period(wave, vdd, start_time, tolerance_codes=1.0):
+    """REF periods after start_time until the per-period code stays within a tolerance of its final value."""
+    half = vdd / 2
+    ref = [t for t in crossings(wave["time"], wave["ref"], half) if t >= start_time]
+    if len(ref) < 4:
+        raise MeasureError(f"REF rose {len(ref)} times after {start_time:g} s")
+    rises = crossings(wave["time"], wave["phase"], half)
+    falls = crossings(wave["time"], wave["phase"], half, rising=False)
+    codes = []
+    for left, right in zip(ref, ref[1:]):
+        high = high_time(rises, falls, left, right, level_at(wave["time"], wave["phase"], left) > half)
+        codes.append(FULL * high / (right - left))
+    final = sum(codes[-4:]) / 4
+    settled = len(codes)
+    for index in range(len(codes) - 1, -1, -1):
+        if abs(codes[index] - final) > tolerance_codes:
+            break
+        settled = index
+    if settled > len(codes) - 4:
+        raise MeasureError("the code did not settle before the end of the run")
+    return settled, codes
+
+
+def main(arguments):
+    """Print figures of a waveform file: measure.py FILE VDD PERIODS."""
+    path, vdd, periods = arguments[0], float(arguments[1]), int(arguments[2])
+    wave = read_wrdata(path, ["ref", "phase", "out_a", "out_b"])
+    print(f"code = {phase_code(wave, vdd, periods):.3f}")
+    print(f"locked = {int(locked(wave, vdd, periods))}")
+    print(f"period_ns = {period(wave, vdd, periods) * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        sys.exit(f"measure: {error}")

@@ -1,0 +1,22 @@
+"""Offset after the 27 C trim, and lock at the edge input"""
+
+import core_run
+from core_run import LEAST_SPAN, MID
+
+
+def main(corner):
+    _, sign, _, steps = core_run.trim_at_27(corner)
+
+    # trimmed code at the corner
+    trimmed, _ = core_run.simulate(corner, "trimmed", sign=sign, steps=steps)
+    print(f"trimmed_codes = {abs(trimmed - MID):.3f}")
+    print(f"trimmed_pct = {100 * abs(trimmed - MID) / LEAST_SPAN:.4f}")
+
+    # A slowed by the trim sits nearest its window edge at -40 mV, B at +40 mV
+    edge = -0.04 if sign == 0 else 0.04
+    _, locked = core_run.simulate(corner, "edge", vin=edge, sign=sign, steps=steps)
+    print(f"edge_locked = {int(locked)}")
+
+
+if __name__ == "__main__":
+    core_run.run(main)

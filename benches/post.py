@@ -1,0 +1,121 @@
+"""Figures of the benches that run the analog core"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SIGNALS = ["ref", "phase", "out_a", "out_b"]
+PERIODS = 12
+STARTUP_RAILS_UP = 23e-6
+
+
+def span(folder, vdd):
+    """Span in codes from -40 to +40 mV, with lock at both ends."""
+    low = measure.read_wrdata(folder / "span_low.txt", SIGNALS)
+    high = measure.read_wrdata(folder / "span_high.txt", SIGNALS)
+    code_low, code_high = (measure.phase_code(wave, vdd, PERIODS) for wave in (low, high))
+    print(f"code_low = {code_low:.3f}")
+    print(f"code_high = {code_high:.3f}")
+    print(f"locked = {int(measure.locked(low, vdd, PERIODS) and measure.locked(high, vdd, PERIODS))}")
+    print(f"period_ns = {measure.period(low, vdd, PERIODS) * 1e9:.3f}")
+    print(f"span_codes = {code_high - code_low:.3f}")
+
+
+def printed(folder, name):
+    """A figure that the deck printed into run.log as 'name = number'."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log}: no log")
+    found = [line.split("=")[1].split()[0] for line in log.read_text(errors="replace").split("\n")
+             if line.split("=")[0].strip() == name and "=" in line]
+    if not found:
+        raise measure.MeasureError(f"{log}: the deck printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{log}: {name} = {found[-1]!r} is not a number") from None
+
+
+def logic_current(path):
+    """The logic's average current from the power estimate of its synthesised netlist."""
+    if not path.exists():
+        raise measure.MeasureError(f"{path}: no logic power estimate (make power)")
+    for line in path.read_text().split("\n"):
+        if line.startswith("logic_current_ua"):
+            try:
+                return float(line.split("=")[1])
+            except (IndexError, ValueError):
+                break
+    raise measure.MeasureError(f"{path}: no line 'logic_current_ua = N'")
+
+
+def current(folder, vdd):
+    """Transistors' current from both rails plus the logic's."""
+    transistors = printed(folder, "vdda_ua") + printed(folder, "vdd_ua")
+    logic = logic_current(ROOT / "build/logic/power.txt")
+    print(f"transistors_ua = {transistors:.3f}")
+    print(f"logic_ua = {logic:.3f}")
+    print(f"total_ua = {transistors + logic:.3f}")
+
+
+def acquire(folder, vdd):
+    """REF periods from en's rise until the per-period code stays within 1 code."""
+    wave = measure.read_wrdata(folder / "acquire.txt", SIGNALS + ["en"])
+    rises = measure.crossings(wave["time"], wave["en"], vdd / 2)
+    if not rises:
+        raise measure.MeasureError("en never rose")
+    periods, codes = measure.settled_period(wave, vdd, rises[0])
+    print(f"final_code = {sum(codes[-4:]) / 4:.3f}")
+    print(f"lock_periods = {periods}")
+
+
+def startup_time(wave, vdd, rails_up):
+    """Time from the last rail's arrival until V_T is within 1% of its final value and all three oscillators have risen three times."""
+    vt = wave["vt"]
+    final = vt[-1]
+    settled = rails_up
+    for when, value in zip(wave["time"], vt):
+        if when >= rails_up and abs(value - final) > 0.01 * final:
+            settled = when
+    running = rails_up
+    for name in ("ref", "out_a", "out_b"):
+        rises = [t for t in measure.crossings(wave["time"], wave[name], vdd / 2) if t >= rails_up]
+        if len(rises) < 3:
+            raise measure.MeasureError(f"{name} rose {len(rises)} times after the rails came up")
+        running = max(running, rises[2])
+    return max(settled, running) - rails_up
+
+
+def startup(folder, vdd):
+    """Worst start-up time over both supply orders."""
+    worst = 0.0
+    for order in ("vdda_first", "vdd_first"):
+        wave = measure.read_wrdata(folder / f"startup_{order}.txt", ["vt", "ref", "out_a", "out_b", "en"])
+        seconds = startup_time(wave, vdd, STARTUP_RAILS_UP)
+        print(f"settle_{order}_us = {seconds * 1e6:.3f}")
+        worst = max(worst, seconds)
+    print(f"settle_us = {worst * 1e6:.3f}")
+
+
+BENCHES = {"startup": startup, "span": span, "current": current, "acquire": acquire}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        raise measure.MeasureError(f"usage: post.py {'|'.join(BENCHES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if vdd is None:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    BENCHES[arguments[0]](folder, vdd)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except measure.MeasureError as error:
+        sys.exit(f"post: {error}")

@@ -1,0 +1,39 @@
+NYARC start-up from both supply orders
+.include bridge.inc
+.include ../analog/core.spice
+.include ../analog/nyarc.spice
+.include logic.inc
+.param vin=0 tsign=0 tsteps=0
+.param tfirst=1u tsecond=21u
+.param tda=tfirst tdd=tsecond
+.param tlast={max(tda, tdd) + 2u}
+
+* rails ramp from zero in 2 us, one 20 us after the other
+vvdda vdda 0 pwl(0 0 {tda} 0 {tda + 2u} {vdda})
+vvdd vdd 0 pwl(0 0 {tdd} 0 {tdd + 2u} {vdd})
+
+* bridge, reference and trim pins
+xbr inp inn 0 bench_bridge vcm={vcm} vin={vin}
+xref vref 0 bench_vref
+xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim sign={tsign} steps={tsteps}
+xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b
++ nyarc_analog
+
+* host releases reset 0.5 us after the last rail, then starts
+vrst rsts 0 pwl(0 0 {tlast + 0.5u} 0 {tlast + 0.501u} {vdd})
+rrst rsts rst_n 1k
+vstart starts 0 pwl(0 0 {tlast + 0.7u} 0 {tlast + 0.701u} {vdd})
+rstart starts start 1k
+xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
++ code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
+
+.control
+save v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(vdd) v(vdda)
+tran 10n 34u
+wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
+alterparam tda=21u
+alterparam tdd=1u
+reset
+tran 10n 34u
+wrdata startup_vdd_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
+.endc

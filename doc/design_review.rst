@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by readers who had no
+part in it and worked concrete cases through it. Each finding below was fixed in
+the plan or the design, and no limit was eased. The last column names the test
+or run that covers the finding, and says plainly where that test does not exist
+yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - REF's 500 ns is exactly 128 clock periods, so a noiseless run samples
+       every period at one clock phase and the code moves in 64-code steps.
+     - serious
+     - Balanced pseudo-random dither on REF's capacitors; typical T_L set
+       away from a whole clock count.
+     - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)) and
+       the code with dither on. The logic bench at commensurate periods is
+       not built yet (pending).
+   * - R2
+     - The 256 MHz logic was left out of the 125 uA budget.
+     - serious
+     - Clock gated outside the window, wait counted in REF's domain, I_P
+       switched only for the pulse.
+     - The current bench prints ``transistors_ua``, ``logic_ua`` (from the
+       synthesised netlist and a simulated conversion) and ``total_ua``.
+   * - R3
+     - The trim slows one oscillator only, and a large trim takes it out of
+       its lock window at full scale.
+     - serious
+     - Window budget counts the trimmed offset; trim range measured as 63
+       times the 16-step step; DAC full scale shown at block level.
+     - The offset bench checks lock at the edge-side input after the trim on
+       every sample (``edge_locked``); the trim bench divides by 63 times the
+       16-step step; the trimdac bench shows full scale. The trim procedure
+       test with a die that needs 20 steps is not built yet (pending).
+   * - R4
+     - A slow comparator on a shallow ramp makes t_d much larger than
+       planned, and T_L's spread moves the gain through 2 t_d/T_L.
+     - serious
+     - V_T at 1.0 V, 5 uA comparators biased from V_REF/R_B, budget per
+       corner.
+     - The comparator bench (t_d against ramp slope at each corner), with
+       the 2 t_d/T_L line rewritten in the comparator note. The span bench at
+       the crossings is a run outside CI that is not made yet (pending).
+   * - R5
+     - The locked rows imply a CI longer than its aim.
+     - serious
+     - Benches costed, mismatch benches against the least span, saved nodes
+       limited.
+     - Each bench's CPU time and the whole CI time are recorded in the
+       README's results.
+   * - R6
+     - With vdda up and vdd absent the capacitors charge past the thin-oxide
+       rating, and both comparators can hold a latch stopped.
+     - serious
+     - vdd-good detector diverts the charge currents and I_P; sg13_hv
+       switches; reset-dominant latches.
+     - The startup bench ramps vdda first and vdd first, with ``en`` from the
+       logic after ``rst_n``.
+   * - R7
+     - Beyond about 53 mV an oscillator slips and the code jumps with valid
+       set; a stopped REF hangs the logic.
+     - serious
+     - ``error`` output with slip count and REF time-out.
+     - The logic's own test covers slips and a stopped REF; the transistor
+       run at +60 mV is not recorded yet (pending).
+   * - R8
+     - The offset list left out A's and B's comparators and counted REF's
+       duty from one comparator.
+     - minor
+     - Terms added.
+     - The trim bench measures the offset's spread.
+   * - R9
+     - The one-shot's switched node shares charge with C1 at a voltage that
+       falls with the lag.
+     - minor
+     - Switched node under 5 fF, a line of the gain budget.
+     - The oneshot bench prints the charge change against the target's
+       voltage; the span bench at the corners.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - A dither worth exactly one clock (8 fF with resistors 2.3% low) leaves
+       REF's edges on the same clock phase, and the code error reaches about
+       28 codes.
+     - Two balanced dither bits worth about 1/4 and 1/2 clock (2 fF and
+       4 fF on each of REF's capacitors).
+     - The osc bench prints REF's period with each dither bit. The logic
+       bench at whole-clock REF periods is not built yet (pending).
+   * - C2
+     - Dividing the offset by 63 steps lets a die with a large offset pass
+       although only about 14 steps keep lock at full scale.
+     - Divide by the usable range, the largest trim that keeps A and B
+       locked at +-40 mV at every corner.
+     - Open: the trim bench still divides by 63 times the step (pending, with
+       its reason). The offset bench's edge lock check on every sample
+       catches a die that the trim takes out of lock.
+   * - C3
+     - A bench that starts A and B at their lock point cannot time
+       acquisition or the conversion's wait.
+     - Acquisition and conversion start from the disabled state with ``en``
+       from the logic.
+     - The acquire and convert benches start every oscillator from reset,
+       with ``en`` driven by the logic.

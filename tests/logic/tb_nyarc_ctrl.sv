@@ -1,0 +1,253 @@
+// nyarc_ctrl testbench
+`timescale 1ns/1fs
+
+module tb_nyarc_ctrl;
+
+  localparam real CLOCK_NS = 3.90625;
+  localparam int  TIMEOUT_CLOCKS = 1024;
+  localparam int  TIMEOUT_MARGIN = 24;
+  localparam int  SAMPLING_CODES = 8;
+
+  logic clk = 0, rst_n = 1, start = 0;
+  logic ref_out = 0, phase = 0, out_a = 0, out_b = 0;
+  logic en, valid, busy, error;
+  logic [1:0] dither;
+  logic [12:0] code;
+
+  nyarc_ctrl dut (
+    .clk, .rst_n, .start, .\ref (ref_out), .phase, .out_a, .out_b,
+    .en, .dither, .code, .valid, .busy, .error
+  );
+
+  always #(CLOCK_NS / 2) clk = ~clk;
+
+  // oscillator settings of the running case
+  real period_clocks = 128.4;   // REF period without dither
+  real lag_a = 0.08;            // A's rise after REF's rise, in periods
+  real fraction = 0.5;          // phase high fraction
+  int  slip_a_period = -1;      // REF period index given an extra A rise
+  int  slip_b_period = -1;
+  int  stop_period = -1;        // REF stops after this many rises
+  int  ref_rises = 0;
+  realtime last_ref_rise;
+  int  failures = 0;
+
+  // REF, A and B: REF runs while en is high, and each period stretches by the
+  // dither bits (about 1/4 and 1/2 clock), with A and B at fixed fractions
+  always begin
+    wait (en);
+    #(200.0);
+    while (en && ref_rises != stop_period) begin
+      real period_ns;
+      ref_out = 1;
+      ref_rises++;
+      last_ref_rise = $realtime;
+      #(0.5);
+      period_ns = (period_clocks + 0.25 * dither[0] + 0.5 * dither[1]) * CLOCK_NS;
+      pulse_a(period_ns, lag_a, ref_rises == slip_a_period);
+      pulse_b(period_ns, lag_a + fraction, ref_rises == slip_b_period);
+      #(period_ns / 2 - 0.5);
+      ref_out = 0;
+      #(period_ns / 2);
+    end
+    ref_out = 0;
+    wait (!en);
+  end
+
+  task automatic pulse_a(real period_ns, real at, bit extra);
+    fork
+      begin
+        #(at * period_ns - 0.5) out_a = 1;
+        #(period_ns / 2) out_a = 0;
+        if (extra) begin
+          #(0.1 * period_ns) out_a = 1;
+          #(0.1 * period_ns) out_a = 0;
+        end
+      end
+    join_none
+  endtask
+
+  task automatic pulse_b(real period_ns, real at, bit extra);
+    fork
+      begin
+        #(at * period_ns - 0.5) out_b = 1;
+        #(period_ns / 2) out_b = 0;
+        if (extra) begin
+          #(0.1 * period_ns) out_b = 1;
+          #(0.1 * period_ns) out_b = 0;
+        end
+      end
+    join_none
+  endtask
+
+  // phase detector model: set on A's rise, cleared on B's rise
+  always @(posedge out_a) phase = 1;
+  always @(posedge out_b) phase = 0;
+  always @(negedge en) begin
+    phase = 0;
+    out_a = 0;
+    out_b = 0;
+  end
+
+  // count the window's clocks with phase high and low as the logic should
+  int reference_high, reference_low;
+  always @(posedge clk)
+    if (dut.window) begin
+      reference_high += phase;
+      reference_low += !phase;
+    end
+
+  // count the dither bits over each window
+  int dither_high0, dither_high1;
+  always @(posedge ref_out) begin
+    #(1.0);
+    if (dut.window) begin
+      dither_high0 += dither[0];
+      dither_high1 += dither[1];
+    end
+  end
+
+  task automatic check(bit condition, string message);
+    if (condition) $display("  pass: %s", message);
+    else begin
+      $display("  FAIL: %s", message);
+      failures++;
+    end
+  endtask
+
+  task automatic configure(real period, real high_fraction);
+    period_clocks = period;
+    fraction = high_fraction;
+    slip_a_period = -1;
+    slip_b_period = -1;
+    stop_period = -1;
+    ref_rises = 0;
+    dither_high0 = 0;
+    reference_high = 0;
+    reference_low = 0;
+    dither_high1 = 0;
+  endtask
+
+  // run one conversion from start and wait for its result
+  task automatic convert(output int result, output bit result_error);
+    start = 1;
+    @(posedge busy);
+    start = 0;
+    if (valid) @(negedge valid);
+    @(posedge valid);
+    result = code;
+    result_error = error;
+    wait (!busy);
+    repeat (20) @(posedge clk);
+    ref_rises = 0;
+  endtask
+
+  task automatic ratio_case(real period, real high_fraction);
+    int result;
+    bit result_error;
+    real expected, ideal;
+    configure(period, high_fraction);
+    $display("ratio %.4f at %.2f clocks a period", high_fraction, period);
+    convert(result, result_error);
+    expected = 8192.0 * reference_high / (reference_high + reference_low);
+    ideal = 8192.0 * high_fraction;
+    check(!result_error, "error low");
+    check(result >= expected - 1.0 && result <= expected + 1.0,
+          $sformatf("code %0d against 8192 high/total %.2f (high %0d, total %0d)",
+                    result, expected, reference_high, reference_high + reference_low));
+    check(result >= ideal - SAMPLING_CODES && result <= ideal + SAMPLING_CODES,
+          $sformatf("code %0d against the ideal %.2f within %0d codes", result, ideal, SAMPLING_CODES));
+    check(dither_high0 == 32 && dither_high1 == 32,
+          $sformatf("dither high in %0d and %0d of 64 periods", dither_high0, dither_high1));
+    check(!en && !busy, "en and busy low after the conversion");
+  endtask
+
+  initial begin
+    int result;
+    bit result_error;
+    realtime stop_time;
+
+    // reset
+    #(1.0) rst_n = 0;
+    repeat (4) @(posedge clk);
+    #(1.0) rst_n = 1;
+    repeat (8) @(posedge clk);
+    $display("reset");
+    check(!en && !busy && !valid && !error && dither == 0 && code == 0, "outputs idle after reset");
+
+    // code against the phase ratio
+    ratio_case(128.4, 0.25);
+    ratio_case(128.4, 0.5);
+    ratio_case(128.4, 0.75);
+    ratio_case(128.0, 0.5);
+    ratio_case(128.5, 0.3712);
+    ratio_case(152.0, 0.61);
+
+    // slip of A: one extra rise inside the window
+    configure(128.4, 0.5);
+    slip_a_period = 60;
+    $display("slip of A");
+    convert(result, result_error);
+    check(result_error, "error set");
+    check(result == 8191, $sformatf("code %0d against 8191", result));
+
+    // slip of B
+    configure(128.4, 0.5);
+    slip_b_period = 60;
+    $display("slip of B");
+    convert(result, result_error);
+    check(result_error, "error set");
+    check(result == 0, $sformatf("code %0d against 0", result));
+
+    // total below range
+    configure(90.0, 0.5);
+    $display("total out of range (90 clocks a period)");
+    convert(result, result_error);
+    check(result_error, $sformatf("error set with code %0d", result));
+
+    // REF stops in the window
+    configure(128.4, 0.5);
+    stop_period = 50;
+    $display("REF stopped after 50 rises");
+    start = 1;
+    wait (ref_rises == 50);
+    @(negedge ref_out);
+    wait (!en);
+    stop_time = $realtime;
+    start = 0;
+    check((stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_CLOCKS + TIMEOUT_MARGIN &&
+          (stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS,
+          $sformatf("en low %.1f clocks after the last REF rise", (stop_time - last_ref_rise) / CLOCK_NS));
+    repeat (16) @(posedge clk);
+    check(error && !valid && !busy, "error set, valid and busy low");
+    repeat (40) @(posedge clk);
+
+    // start held high: back-to-back conversions
+    configure(128.4, 0.4);
+    $display("start held high");
+    start = 1;
+    for (int k = 0; k < 3; k++) begin
+      @(negedge valid);
+      @(posedge valid);
+      check(en && busy, $sformatf("conversion %0d: en and busy stay high", k));
+      check(!error && code >= 3276.8 - SAMPLING_CODES && code <= 3276.8 + SAMPLING_CODES,
+            $sformatf("conversion %0d: code %0d against the ideal 3276.80 within %0d codes",
+                      k, code, SAMPLING_CODES));
+    end
+    start = 0;
+    wait (!busy);
+    check(!en, "en low after start falls");
+
+    if (failures == 0) $display("ALL CHECKS PASSED");
+    else $display("%0d CHECKS FAILED", failures);
+    $finish;
+  end
+
+  // watchdog
+  initial begin
+    #(3ms);
+    $display("FAIL: watchdog expired");
+    $finish;
+  end
+
+endmodule

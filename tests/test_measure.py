@@ -1,0 +1,153 @@
+"""Waveform measurements against signals with known answers"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import core_run  # noqa: E402
+import measure  # noqa: E402
+import post  # noqa: E402
+
+VDD = 1.2
+T = 500e-9
+EDGE = 0.2e-9
+
+
+def square(times, period, high_from, high_to, start=0.0, count=40):
+    """A 0/VDD wave that is high from high_from to high_to of each period, with short linear edges."""
+    points = [(0.0, 0.0)]
+    for k in range(count):
+        base = start + k * period
+        for at, level in ((base + high_from, VDD), (base + high_to, 0.0)):
+            before = points[-1][1]
+            points += [(at, before), (at + EDGE, level)]
+    points.append((start + count * period + period, points[-1][1]))
+    values = []
+    index = 0
+    for t in times:
+        while index < len(points) - 2 and points[index + 1][0] <= t:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        values.append(v0 if t1 == t0 else v0 + (v1 - v0) * min(1.0, max(0.0, (t - t0) / (t1 - t0))))
+    return values
+
+
+def wave(phase_share, a_at=0.1, b_at=0.6, count=40, extra_a=None):
+    times = [i * 0.1e-9 for i in range(int(count * T / 0.1e-9))]
+    result = {
+        "time": times,
+        "ref": square(times, T, 0.0, 0.5 * T, count=count),
+        "phase": square(times, T, a_at * T, (a_at + phase_share) * T, count=count),
+        "out_a": square(times, T, a_at * T, (a_at + 0.5) * T, count=count),
+        "out_b": square(times, T, b_at * T, min(b_at + 0.3, 0.98) * T, count=count),
+    }
+    if extra_a is not None:
+        result["out_a"] = [max(v, w) for v, w in zip(result["out_a"], square(times, T, extra_a * T, (extra_a + 0.02) * T, count=count))]
+    return result
+
+
+def test_crossings_rising_and_falling():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert measure.crossings(times, values, 0.5) == pytest.approx([0.5, 2.5])
+    assert measure.crossings(times, values, 0.5, rising=False) == pytest.approx([1.5])
+
+
+def test_phase_code_known_share():
+    code = measure.phase_code(wave(0.3), VDD, 10)
+    assert code == pytest.approx(0.3 * 8192, abs=0.5)
+
+
+def test_phase_code_other_share_catches_swapped_edges():
+    code = measure.phase_code(wave(0.62), VDD, 10)
+    assert code == pytest.approx(0.62 * 8192, abs=0.5)
+    assert abs(code - 0.38 * 8192) > 1000
+
+
+def test_locked_and_slipped():
+    assert measure.locked(wave(0.5), VDD, 10)
+    assert not measure.locked(wave(0.5, extra_a=0.8), VDD, 10)
+
+
+def test_period_and_dither_residue():
+    assert measure.period(wave(0.5), VDD, 10) == pytest.approx(T, rel=1e-6)
+    assert measure.dither_residue(128.25 * measure.CLOCK_NS * 1e-9) == pytest.approx(16.0)
+    assert measure.dither_residue(127.75 * measure.CLOCK_NS * 1e-9) == pytest.approx(48.0)
+
+
+def test_window_needs_enough_periods():
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        measure.window([1.0, 2.0], 5)
+
+
+def test_settled_period_counts_from_start():
+    base = wave(0.5, count=30)
+    late = wave(0.25, count=30)
+    cut = 10 * T + 0.05 * T
+    merged = dict(base)
+    merged["phase"] = [v if t < cut else w for t, v, w in zip(base["time"], late["phase"], base["phase"])]
+    periods, codes = measure.settled_period(merged, VDD, 0.0)
+    assert periods == 10
+    assert codes[0] == pytest.approx(0.25 * 8192, abs=1)
+    assert codes[-1] == pytest.approx(0.5 * 8192, abs=1)
+
+
+def test_read_wrdata_good_and_garbled(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 0.1 0 0.2\n1e-9 0.3 1e-9 0.4\n")
+    columns = measure.read_wrdata(good, ["a", "b"])
+    assert columns["a"] == [0.1, 0.3] and columns["b"] == [0.2, 0.4] and columns["time"] == [0, 1e-9]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 0.1 0 x\n1e-9 0.3 1e-9 0.4\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.read_wrdata(bad, ["a", "b"])
+    short = tmp_path / "short.txt"
+    short.write_text("0 0.1 0\n")
+    with pytest.raises(measure.MeasureError, match="columns"):
+        measure.read_wrdata(short, ["a", "b"])
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        measure.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_printed_and_logic_current(tmp_path):
+    (tmp_path / "run.log").write_text("vdda_ua = 6.5e+01\nvdd_ua = 4.0e+00\n")
+    assert post.printed(tmp_path, "vdda_ua") == pytest.approx(65.0)
+    with pytest.raises(measure.MeasureError, match="printed no"):
+        post.printed(tmp_path, "missing_ua")
+    power = tmp_path / "power.txt"
+    power.write_text("logic_current_ua = 31.5\n")
+    assert post.logic_current(power) == pytest.approx(31.5)
+    power.write_text("logic_current_ua = lots\n")
+    with pytest.raises(measure.MeasureError):
+        post.logic_current(power)
+    with pytest.raises(measure.MeasureError, match="no logic power"):
+        post.logic_current(tmp_path / "none.txt")
+
+
+def test_startup_time_takes_the_later_event():
+    times = [i * 10e-9 for i in range(3000)]
+    vt = [0.0 if t < 2e-6 else min(1.0, (t - 2e-6) / 3e-6) for t in times]
+    oscillators = square(times, T, 0.0, 0.5 * T, start=10e-6, count=20)
+    wave_in = {"time": times, "vt": vt, "ref": oscillators, "out_a": oscillators, "out_b": oscillators}
+    seconds = post.startup_time(wave_in, VDD, 1e-6)
+    assert seconds == pytest.approx(10e-6 + 2 * T - 1e-6, abs=20e-9)
+    wave_in["out_b"] = [0.0] * len(times)
+    with pytest.raises(measure.MeasureError, match="out_b"):
+        post.startup_time(wave_in, VDD, 1e-6)
+
+
+def test_trim_side_and_nearest_step():
+    assert core_run.trim_side(4200.0) == 0
+    assert core_run.trim_side(3990.0) == 1
+    assert core_run.nearest_steps(4096 + 53.0, 10.6) == 5
+    assert core_run.nearest_steps(4096 - 53.0, 10.6) == 5
+    assert core_run.nearest_steps(4096 + 5000.0, 10.6) == 63
+    with pytest.raises(core_run.RunError, match="does not move"):
+        core_run.nearest_steps(4100.0, 0.0)
+
+
+def test_corner_needs_signoff_environment():
+    with pytest.raises(core_run.RunError, match="SIGNOFF_"):
+        core_run.Corner({})
