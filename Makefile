@@ -36,3 +36,20 @@ build/logic/power.txt: build/logic/nyarc_ctrl.v tests/logic/tb_power.sv design/l
 	cd build/logic && vvp -n power.vvp
 	LIB=$(LIB) sta -no_init -exit design/logic_power.tcl > build/logic/power.rpt
 	python3 design/logic_power.py build/logic/power.rpt build/logic/power.txt
+
+# whole-circuit conversion at -40, 0 and +40 mV, typical corner
+.PHONY: demo test check
+demo: cosim
+	signoff sim signoff/nyarc.toml convert --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
+
+# pytest, then every configuration in signoff/, then the open items
+test: all
+	python3 -m pytest -v tests
+
+check: test
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

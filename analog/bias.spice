@@ -3,17 +3,9 @@
 .subckt nyarc_bias vdda vdd vss vref lo vbp vbpc vt vddok
 
 * R_B source, 5 units
-; unit and cascode fingers as every current source on vbp
-xub0 ub0 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xub1 ub1 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xub2 ub2 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xub3 ub3 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xub4 ub4 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xcb0 vr vbpc ub0 vdda sg13_hv_pmos w=4u l=1u
-xcb1 vr vbpc ub1 vdda sg13_hv_pmos w=4u l=1u
-xcb2 vr vbpc ub2 vdda sg13_hv_pmos w=4u l=1u
-xcb3 vr vbpc ub3 vdda sg13_hv_pmos w=4u l=1u
-xcb4 vr vbpc ub4 vdda sg13_hv_pmos w=4u l=1u
+; unit fingers, each with its cascode finger, as every source on vbp
+xub ub vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
+xcb vr vbpc ub vdda sg13_hv_pmos w=20u l=1u ng=5
 
 * R_B, 5 segments
 ; segments of 25 kOhm shared with R_T and R_G, so the ratios hold
@@ -24,16 +16,8 @@ xrb3 rb3 rb4 vss rppd w=1u l=48u b=1
 xrb4 rb4 vss vss rppd w=1u l=48u b=1
 
 * V_T copy, 5 units
-xut0 ut0 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut1 ut1 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut2 ut2 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut3 ut3 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut4 ut4 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xct0 vt vbpc ut0 vdda sg13_hv_pmos w=4u l=1u
-xct1 vt vbpc ut1 vdda sg13_hv_pmos w=4u l=1u
-xct2 vt vbpc ut2 vdda sg13_hv_pmos w=4u l=1u
-xct3 vt vbpc ut3 vdda sg13_hv_pmos w=4u l=1u
-xct4 vt vbpc ut4 vdda sg13_hv_pmos w=4u l=1u
+xut ut vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
+xct vt vbpc ut vdda sg13_hv_pmos w=20u l=1u ng=5
 
 * R_T, 10 segments
 xrt0 vt rt1 vss rppd w=1u l=48u b=1

@@ -4,13 +4,13 @@
 
 * A half: follower, local loop, shunt device
 ; one unit on top, a quarter unit through the follower, 0.6 uA in the shunt
-xta0 ta0 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xtca0 sa vbpc ta0 vdda sg13_hv_pmos w=4u l=1u
+xta ta vbp vdda vdda sg13_hv_pmos w=4u l=4u
+xtca sa vbpc ta vdda sg13_hv_pmos w=4u l=1u
 ; weak inversion at 0.2 uA and body on the source, so sa follows inp
 xm1a la_o inp sa sa sg13_hv_pmos w=20u l=4u
 ; cascoded quarter-unit sink keeps the loop gain above 55 dB at 125 C
-xka0 ka0 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkca0 la_o vbnc ka0 vss sg13_hv_nmos w=1u l=2u
+xka ka vbn vss vss sg13_hv_nmos w=1u l=8u
+xkca la_o vbnc ka vss sg13_hv_nmos w=1u l=2u
 ; long and at gm/ID 10, so the copy below is within about 0.5%, and cascoded so
 ; the copy sees the same drain. Its gate capacitance sets the local crossover.
 xm2a m2a la_i vss vss sg13_hv_nmos w=8u l=16u
@@ -21,11 +21,11 @@ xm3a m3a la_i vss vss sg13_hv_nmos w=8u l=16u
 xm3ca tsa vbnc m3a vss sg13_hv_nmos w=8u l=1u
 
 * B half, as A
-xtb0 tb0 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xtcb0 sb vbpc tb0 vdda sg13_hv_pmos w=4u l=1u
+xtb tb vbp vdda vdda sg13_hv_pmos w=4u l=4u
+xtcb sb vbpc tb vdda sg13_hv_pmos w=4u l=1u
 xm1b lb_o inn sb sb sg13_hv_pmos w=20u l=4u
-xkb0 kb0 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkcb0 lb_o vbnc kb0 vss sg13_hv_nmos w=1u l=2u
+xkb kb vbn vss vss sg13_hv_nmos w=1u l=8u
+xkcb lb_o vbnc kb vss sg13_hv_nmos w=1u l=2u
 xm2b m2b lb_i vss vss sg13_hv_nmos w=8u l=16u
 xm2cb sb vbnc m2b vss sg13_hv_nmos w=8u l=1u
 
@@ -69,19 +69,11 @@ xrcn11 cn11 cm vss rppd w=1u l=48u b=1
 * replica half
 ; two units on top and a unit through the follower leave 0.8 uA in the shunt,
 ; so six output units give I_R
-xtr0 tr0 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xtcr0 sr vbpc tr0 vdda sg13_hv_pmos w=4u l=1u
-xtr1 tr1 vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xtcr1 sr vbpc tr1 vdda sg13_hv_pmos w=4u l=1u
+xtr tr vbp vdda vdda sg13_hv_pmos w=8u l=4u ng=2
+xtcr sr vbpc tr vdda sg13_hv_pmos w=8u l=1u ng=2
 xm1r lr_o cm sr sr sg13_hv_pmos w=20u l=4u
-xkr0 kr0 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkcr0 lr_o vbnc kr0 vss sg13_hv_nmos w=1u l=2u
-xkr1 kr1 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkcr1 lr_o vbnc kr1 vss sg13_hv_nmos w=1u l=2u
-xkr2 kr2 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkcr2 lr_o vbnc kr2 vss sg13_hv_nmos w=1u l=2u
-xkr3 kr3 vbn vss vss sg13_hv_nmos w=1u l=8u
-xkcr3 lr_o vbnc kr3 vss sg13_hv_nmos w=1u l=2u
+xkr kr vbn vss vss sg13_hv_nmos w=4u l=8u ng=4
+xkcr lr_o vbnc kr vss sg13_hv_nmos w=4u l=2u ng=4
 xm2r m2r lr_i vss vss sg13_hv_nmos w=8u l=16u
 xm2cr sr vbnc m2r vss sg13_hv_nmos w=8u l=1u
 
@@ -90,57 +82,28 @@ xm3r m3r lr_i vss vss sg13_hv_nmos w=8u l=16u
 xm3cr tsr vbnc m3r vss sg13_hv_nmos w=8u l=1u
 
 * A output, 5 units less the shunt copy
-xoa0 tsa vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xoa1 tsa vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xoa2 tsa vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xoa3 tsa vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xoa4 tsa vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xoca0 xa vbpc tsa vdda sg13_hv_pmos w=4u l=1u
-xoca1 xa vbpc tsa vdda sg13_hv_pmos w=4u l=1u
-xoca2 xa vbpc tsa vdda sg13_hv_pmos w=4u l=1u
-xoca3 xa vbpc tsa vdda sg13_hv_pmos w=4u l=1u
-xoca4 xa vbpc tsa vdda sg13_hv_pmos w=4u l=1u
+xoa tsa vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
+xoca xa vbpc tsa vdda sg13_hv_pmos w=20u l=1u ng=5
 ; NMOS switches with vdda gates pass the 0 to 1.2 V ramp
 xsa ia vddok xa vss sg13_hv_nmos w=2u l=0.45u
 xda vss vddok_n xa vss sg13_hv_nmos w=2u l=0.45u
 
 * B output
-xob0 tsb vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xob1 tsb vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xob2 tsb vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xob3 tsb vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xob4 tsb vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xocb0 xb vbpc tsb vdda sg13_hv_pmos w=4u l=1u
-xocb1 xb vbpc tsb vdda sg13_hv_pmos w=4u l=1u
-xocb2 xb vbpc tsb vdda sg13_hv_pmos w=4u l=1u
-xocb3 xb vbpc tsb vdda sg13_hv_pmos w=4u l=1u
-xocb4 xb vbpc tsb vdda sg13_hv_pmos w=4u l=1u
+xob tsb vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
+xocb xb vbpc tsb vdda sg13_hv_pmos w=20u l=1u ng=5
 xsb ib vddok xb vss sg13_hv_nmos w=2u l=0.45u
 xdb vss vddok_n xb vss sg13_hv_nmos w=2u l=0.45u
 
 * replica output, 6 units less its shunt copy
-xor0 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xor1 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xor2 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xor3 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xor4 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xor5 tsr vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xocr0 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
-xocr1 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
-xocr2 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
-xocr3 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
-xocr4 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
-xocr5 xr vbpc tsr vdda sg13_hv_pmos w=4u l=1u
+xor tsr vbp vdda vdda sg13_hv_pmos w=24u l=4u ng=6
+xocr xr vbpc tsr vdda sg13_hv_pmos w=24u l=1u ng=6
 xsr ir vddok xr vss sg13_hv_nmos w=2u l=0.45u
 xdr vss vddok_n xr vss sg13_hv_nmos w=2u l=0.45u
 
 * sink bias, one unit into four fingers
 xnu nu vbp vdda vdda sg13_hv_pmos w=4u l=4u
 xnc vbn vbpc nu vdda sg13_hv_pmos w=4u l=1u
-xnr0 vbn vbn vss vss sg13_hv_nmos w=1u l=8u
-xnr1 vbn vbn vss vss sg13_hv_nmos w=1u l=8u
-xnr2 vbn vbn vss vss sg13_hv_nmos w=1u l=8u
-xnr3 vbn vbn vss vss sg13_hv_nmos w=1u l=8u
+xnr vbn vbn vss vss sg13_hv_nmos w=4u l=8u ng=4
 
 * NMOS cascode line
 ; a quarter unit into a 1/32 diode puts vbnc near 1.0 V, low enough for the

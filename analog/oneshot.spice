@@ -45,42 +45,18 @@ xlsp1 gateb gate vdda vdda sg13_hv_pmos w=0.3u l=1u
 xlsoff gate vddok vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 
 * timing current, 5 units
-xut0 ut vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut1 ut vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut2 ut vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut3 ut vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xut4 ut vbp vdda vdda sg13_hv_pmos w=4u l=4u
+xut ut vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
 xst uts gate ut vdda sg13_hv_pmos w=1u l=0.45u
-xct0 cu vbpc uts vdda sg13_hv_pmos w=4u l=1u
-xct1 cu vbpc uts vdda sg13_hv_pmos w=4u l=1u
-xct2 cu vbpc uts vdda sg13_hv_pmos w=4u l=1u
-xct3 cu vbpc uts vdda sg13_hv_pmos w=4u l=1u
-xct4 cu vbpc uts vdda sg13_hv_pmos w=4u l=1u
+xct cu vbpc uts vdda sg13_hv_pmos w=20u l=1u ng=5
 
 * timing reset and comparator
 xrst cu gate vss vss sg13_hv_nmos w=1u l=0.45u
 xcmp vdda vdd vss vbp cu vt cmpb nyarc_oneshot_comparator
 
 * I_P, 9 units
-xup0 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup1 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup2 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup3 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup4 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup5 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup6 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup7 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xup8 up vbp vdda vdda sg13_hv_pmos w=4u l=4u
+xup up vbp vdda vdda sg13_hv_pmos w=36u l=4u ng=9
 xsp ups gate up vdda sg13_hv_pmos w=2u l=0.45u
-xcp0 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp1 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp2 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp3 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp4 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp5 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp6 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp7 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
-xcp8 inj vbpc ups vdda sg13_hv_pmos w=4u l=1u
+xcp inj vbpc ups vdda sg13_hv_pmos w=36u l=1u ng=9
 
 * wire load of the injected node
 xwinj inj vss cparasitic c=2f

@@ -6,8 +6,7 @@
 .subckt nyarc_osc_comparator vdda vdd vss vbp inp vt outb
 
 * tail, two unit fingers
-xtail0 tail vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xtail1 tail vbp vdda vdda sg13_hv_pmos w=4u l=4u
+xtail tail vbp vdda vdda sg13_hv_pmos w=8u l=4u ng=2
 
 * input pair
 xpair0 d0 inp tail vdda sg13_hv_pmos w=2.5u l=0.45u

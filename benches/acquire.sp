@@ -3,7 +3,7 @@ NYARC acquisition from enable
 .include ../analog/core.spice
 .include ../analog/nyarc.spice
 .include logic.inc
-.param vin=0.04 tsign=0 tsteps=0
+.param vin=0.04 tsign=0 tsteps=0 tlater=0 tswitch=1
 .include analog.inc
 
 * host: reset, then start
@@ -20,6 +20,6 @@ xd1 dth1 vdd 0 sg13g2_tielo
 
 .control
 save v(ref) v(phase) v(out_a) v(out_b) v(en)
-tran 5n 26u
+tran 0.1n 22u 0 2n
 wrdata acquire.txt v(ref) v(phase) v(out_a) v(out_b) v(en)
 .endc

@@ -17,15 +17,15 @@ rsrc src vref 1k
 .ends bench_vref
 
 * Tester driving the trim pins through its source resistance
-* sign 1 trims B, 0 trims A; steps is the magnitude, 0 to 63
-.subckt bench_trim t6 t5 t4 t3 t2 t1 t0 vss sign=0 steps=0
+* sign 1 trims B, 0 trims A; steps is the magnitude, 0 to 63, changing to later at tswitch
+.subckt bench_trim t6 t5 t4 t3 t2 t1 t0 vss sign=0 steps=0 later=0 tswitch=1
 v6 s6 vss {vdd*sign}
-v5 s5 vss {vdd*(floor(steps/32) - 2*floor(steps/64))}
-v4 s4 vss {vdd*(floor(steps/16) - 2*floor(steps/32))}
-v3 s3 vss {vdd*(floor(steps/8) - 2*floor(steps/16))}
-v2 s2 vss {vdd*(floor(steps/4) - 2*floor(steps/8))}
-v1 s1 vss {vdd*(floor(steps/2) - 2*floor(steps/4))}
-v0 s0 vss {vdd*(steps - 2*floor(steps/2))}
+v5 s5 vss pwl(0 {vdd*(floor(steps/32) - 2*floor(steps/64))} {tswitch} {vdd*(floor(steps/32) - 2*floor(steps/64))} {tswitch+1n} {vdd*(floor(later/32) - 2*floor(later/64))})
+v4 s4 vss pwl(0 {vdd*(floor(steps/16) - 2*floor(steps/32))} {tswitch} {vdd*(floor(steps/16) - 2*floor(steps/32))} {tswitch+1n} {vdd*(floor(later/16) - 2*floor(later/32))})
+v3 s3 vss pwl(0 {vdd*(floor(steps/8) - 2*floor(steps/16))} {tswitch} {vdd*(floor(steps/8) - 2*floor(steps/16))} {tswitch+1n} {vdd*(floor(later/8) - 2*floor(later/16))})
+v2 s2 vss pwl(0 {vdd*(floor(steps/4) - 2*floor(steps/8))} {tswitch} {vdd*(floor(steps/4) - 2*floor(steps/8))} {tswitch+1n} {vdd*(floor(later/4) - 2*floor(later/8))})
+v1 s1 vss pwl(0 {vdd*(floor(steps/2) - 2*floor(steps/4))} {tswitch} {vdd*(floor(steps/2) - 2*floor(steps/4))} {tswitch+1n} {vdd*(floor(later/2) - 2*floor(later/4))})
+v0 s0 vss pwl(0 {vdd*(steps - 2*floor(steps/2))} {tswitch} {vdd*(steps - 2*floor(steps/2))} {tswitch+1n} {vdd*(later - 2*floor(later/2))})
 r6 s6 t6 1k
 r5 s5 t5 1k
 r4 s4 t4 1k

@@ -3,7 +3,7 @@ NYARC whole-circuit conversion
 .include ../analog/core.spice
 .include ../analog/nyarc.spice
 .include logic.inc
-.param vin=0 tsign=0 tsteps=0
+.param vin=0 tsign=0 tsteps=0 tlater=0 tswitch=1
 .include analog.inc
 
 * host: reset, then one start pulse
@@ -21,11 +21,11 @@ xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
 .control
-save v(pvin) v(pvdd) v(ref) v(en) v(valid) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+save v(pvin) v(pvdd) v(ref) v(phase) v(en) v(valid) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 
 * run until valid, then 30 ns more for the code to be read
 stop when v(valid) > 0.6
-tran 5n 70u
+tran 0.1n 70u 0 2n
 let tvalid = time[length(time) - 1]
 let tread = tvalid + 30n
 delete all
@@ -59,4 +59,5 @@ let dither_residue = 64 * (clocks - floor(clocks))
 print code ideal code_error
 print period clocks dither_residue
 print tvalid
+wrdata convert.txt v(ref) v(phase)
 .endc

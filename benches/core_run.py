@@ -13,8 +13,9 @@ SIGNALS = ["ref", "phase", "out_a", "out_b"]
 MID = 4096
 LEAST_SPAN = 1593
 MAX_STEPS = 63
-RUN_US = 16
-PERIODS = 8
+RUN_US = 12
+SETTLE_US = 5.5
+PERIODS = 6
 
 
 class RunError(Exception):
@@ -38,14 +39,14 @@ class Corner:
             raise RunError(f"{missing.args[0]} is not set; run this through signoff") from None
 
 
-def deck(corner, name, vin=0.0, sign=0, steps=0, temp=None, vdd=None, vdda=None, run_us=RUN_US):
+def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None):
     """A deck of the analog core with its bench sources, at the corner unless told otherwise."""
     lines = [
         f"NYARC core run {name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         *(f".include {ROOT / path}" for path in ("benches/bridge.inc", "analog/core.spice", "analog/nyarc.spice")),
-        f".param vin={vin} tsign={sign} tsteps={steps}",
+        f".param vin={vin} tsign={sign} tsteps={steps} tlater={steps if later is None else later} tswitch={RUN_US}u",
         f".param vdd={vdd if vdd is not None else corner.vdd} vdda={vdda if vdda is not None else corner.vdda}",
     ]
     if temp is not None:
@@ -58,7 +59,7 @@ def deck(corner, name, vin=0.0, sign=0, steps=0, temp=None, vdd=None, vdda=None,
         "xd1 dth1 vdd 0 sg13g2_tielo",
         ".control",
         "save " + " ".join(f"v({signal})" for signal in SIGNALS),
-        f"tran 5n {run_us}u",
+        f"tran 0.1n {RUN_US + (SETTLE_US if later is not None else 0)}u 0 2n",
         f"wrdata {name}.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
         ".endc",
         ".end",
@@ -67,7 +68,7 @@ def deck(corner, name, vin=0.0, sign=0, steps=0, temp=None, vdd=None, vdda=None,
 
 
 def simulate(corner, name, **settings):
-    """Run one deck; returns (code, locked) over the last periods."""
+    """Run one deck; returns (code, locked) over the last periods, and with a later trim, the code before it too."""
     path = corner.folder / f"{name}.sp"
     path.write_text(deck(corner, name, **settings))
     print(f"run {name}: {settings}", flush=True)
@@ -80,7 +81,12 @@ def simulate(corner, name, **settings):
     vdd = settings.get("vdd") or corner.vdd
     code, locked = measure.phase_code(wave, vdd, PERIODS), measure.locked(wave, vdd, PERIODS)
     print(f"  code {code:.2f}, locked {int(locked)}", flush=True)
-    return code, locked
+    if settings.get("later") is None:
+        return code, locked
+    before = measure.until(wave, RUN_US * 1e-6)
+    first = measure.phase_code(before, vdd, PERIODS)
+    print(f"  code before the trim change {first:.2f}", flush=True)
+    return first, code, locked and measure.locked(before, vdd, PERIODS)
 
 
 def trim_side(code):
@@ -95,13 +101,16 @@ def nearest_steps(code, step):
     return min(MAX_STEPS, round(abs(code - MID) / step))
 
 
+def untrimmed_and_step(corner):
+    """Untrimmed code, then the step from 16 steps on A, in one run at 27 C and nominal rails."""
+    untrimmed, sixteen, _ = simulate(corner, "untrimmed", sign=0, steps=0, later=16, temp=27, vdd=1.2, vdda=3.3)
+    return untrimmed, abs(sixteen - untrimmed) / 16
+
+
 def trim_at_27(corner):
-    """The tester's procedure at 27 C and nominal rails: untrimmed code, 16-step code, nearest step."""
-    nominal = {"temp": 27, "vdd": 1.2, "vdda": 3.3}
-    untrimmed, _ = simulate(corner, "untrimmed", **nominal)
+    """The tester's procedure at 27 C and nominal rails: untrimmed code, 16-step code on A, nearest step."""
+    untrimmed, step = untrimmed_and_step(corner)
     sign = trim_side(untrimmed)
-    sixteen, _ = simulate(corner, "sixteen", sign=sign, steps=16, **nominal)
-    step = abs(sixteen - untrimmed) / 16
     steps = nearest_steps(untrimmed, step)
     print(f"untrimmed = {abs(untrimmed - MID):.3f}")
     print(f"step_codes = {step:.4f}")

@@ -2,7 +2,7 @@ NYARC supply current
 .include bridge.inc
 .include ../analog/core.spice
 .include ../analog/nyarc.spice
-.param vin=0 tsign=0 tsteps=0
+.param vin=0 tsign=0 tsteps=0 tlater=0 tswitch=1
 .include analog.inc
 .include loads.inc
 
@@ -13,9 +13,9 @@ xd1 dth1 vdd 0 sg13g2_tielo
 
 .control
 save v(ref) i(vvdda) i(vvdd)
-tran 5n 12u
-meas tran t0 when v(ref)=0.6 rise=12
-meas tran t1 when v(ref)=0.6 rise=22
+tran 0.1n 11u 0 2n
+meas tran t0 when v(ref)=0.6 rise=10
+meas tran t1 when v(ref)=0.6 rise=20
 meas tran qa integ i(vvdda) from=t0 to=t1
 meas tran qd integ i(vvdd) from=t0 to=t1
 let vdda_ua = -qa / (t1 - t0) * 1e6

@@ -36,6 +36,14 @@ def read_wrdata(path, names):
     return columns
 
 
+def until(wave, end):
+    """The part of a waveform before a time."""
+    keep = sum(1 for t in wave["time"] if t <= end)
+    if keep < 2:
+        raise MeasureError(f"no waveform before {end:g} s")
+    return {name: values[:keep] for name, values in wave.items()}
+
+
 def crossings(time, values, level, rising=True):
     """Times where a waveform crosses a level, by linear interpolation."""
     found = []
@@ -77,7 +85,7 @@ def level_at(time, values, when):
 
 
 def phase_code(wave, vdd, periods):
-    """8192 times phase's high share of the last REF periods: the code that noiseless counting would give."""
+    """8192 times phase's high share of the last REF periods, the exact time ratio that counting approximates."""
     half = vdd / 2
     start, end = window(crossings(wave["time"], wave["ref"], half), periods)
     rises = crossings(wave["time"], wave["phase"], half)

@@ -101,7 +101,27 @@ def startup(folder, vdd):
     print(f"settle_us = {worst * 1e6:.3f}")
 
 
-BENCHES = {"startup": startup, "span": span, "current": current, "acquire": acquire}
+WAIT_PERIODS = 32
+WINDOW_PERIODS = 64
+
+
+def convert(folder, vdd):
+    """Exact time ratio of phase over the logic's window, and how far the counted code lies from it."""
+    wave = measure.read_wrdata(folder / "convert.txt", ["ref", "phase"])
+    rises = measure.crossings(wave["time"], wave["ref"], vdd / 2)
+    if len(rises) < WAIT_PERIODS + WINDOW_PERIODS + 1:
+        raise measure.MeasureError(f"REF rose {len(rises)} times, fewer than a conversion needs")
+    start, end = rises[WAIT_PERIODS], rises[WAIT_PERIODS + WINDOW_PERIODS]
+    edges_up = measure.crossings(wave["time"], wave["phase"], vdd / 2)
+    edges_down = measure.crossings(wave["time"], wave["phase"], vdd / 2, rising=False)
+    high = measure.high_time(edges_up, edges_down, start, end, measure.level_at(wave["time"], wave["phase"], start) > vdd / 2)
+    exact = measure.FULL * high / (end - start)
+    code = printed(folder, "code")
+    print(f"exact_code = {exact:.3f}")
+    print(f"count_residue = {abs(code - exact):.3f}")
+
+
+BENCHES = {"convert": convert, "startup": startup, "span": span, "current": current, "acquire": acquire}
 
 
 def main(arguments):

@@ -15,7 +15,7 @@ vvdd vdd 0 pwl(0 0 {tdd} 0 {tdd + 2u} {vdd})
 * bridge, reference and trim pins
 xbr inp inn 0 bench_bridge vcm={vcm} vin={vin}
 xref vref 0 bench_vref
-xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim sign={tsign} steps={tsteps}
+xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim sign={tsign} steps={tsteps} later={tsteps} tswitch=1
 xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b
 + nyarc_analog
 
@@ -29,11 +29,11 @@ xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 
 .control
 save v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(vdd) v(vdda)
-tran 10n 34u
+tran 0.1n 34u 0 2n
 wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
 alterparam tda=21u
 alterparam tdd=1u
 reset
-tran 10n 34u
+tran 0.1n 34u 0 2n
 wrdata startup_vdd_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
 .endc

@@ -53,9 +53,10 @@ def devices():
     rows = []
 
     # unit copies for R_B, V_T, tail and the NMOS line
+    units = round(I_R / UNIT)
     for group in ("b", "t"):
-        rows += [(f"xu{group}{i}", unit) for i in range(round(I_R / UNIT))]
-        rows += [(f"xc{group}{i}", cascode) for i in range(round(I_R / UNIT))]
+        rows += [(f"xu{group}", {"w": um(units * 4e-6), "l": "4u", "ng": str(units)})]
+        rows += [(f"xc{group}", {"w": um(units * 4e-6), "l": "1u", "ng": str(units)})]
     rows += [("xua", unit), ("xca", cascode), ("xun", unit), ("xcn", cascode)]
 
     # R_B, R_T and the nulling resistor from one segment

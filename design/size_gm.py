@@ -25,6 +25,14 @@ def grid(value, step):
     return max(step, round(value / step) * step)
 
 
+def fingered(finger, count):
+    """One device of count parallel fingers, with w the total width."""
+    if count == 1:
+        return dict(finger)
+    width = float(finger["w"].removesuffix("u")) * 1e-6
+    return {"w": um(count * width), "l": finger["l"], "ng": str(count)}
+
+
 def devices():
     hv_p4, hv_n8, hv_n16 = Table("hv_pmos", 4e-6), Table("hv_nmos", 8e-6), Table("hv_nmos", 16e-6)
     unit = {"w": "4u", "l": "4u"}
@@ -49,12 +57,10 @@ def devices():
 
     rows = []
     for half, tops, fingers in (("a", 1, 1), ("b", 1, 1), ("r", 2, 4)):
-        for i in range(tops):
-            rows += [(f"xt{half}{i}", unit), (f"xtc{half}{i}", cascode)]
+        rows += [(f"xt{half}", fingered(unit, tops)), (f"xtc{half}", fingered(cascode, tops))]
         rows += [(f"xm1{half}", {"w": um(follower_w), "l": "4u"})]
-        for i in range(fingers):
-            rows += [(f"xk{half}{i}", {"w": um(sink_w), "l": "8u"})]
-            rows += [(f"xkc{half}{i}", {"w": um(sink_w), "l": "2u"})]
+        rows += [(f"xk{half}", fingered({"w": um(sink_w), "l": "8u"}, fingers))]
+        rows += [(f"xkc{half}", fingered({"w": um(sink_w), "l": "2u"}, fingers))]
         rows += [(f"xm2{half}", {"w": um(shunt_w), "l": "16u"}), (f"xm2c{half}", {"w": um(shunt_w), "l": "1u"})]
         rows += [(f"xm3{half}", {"w": um(shunt_w), "l": "16u"}), (f"xm3c{half}", {"w": um(shunt_w), "l": "1u"})]
 
@@ -65,13 +71,12 @@ def devices():
 
     # outputs and their diverting switches
     for half, count in (("a", outputs), ("b", outputs), ("r", replica_outputs)):
-        rows += [(f"xo{half}{i}", unit) for i in range(count)]
-        rows += [(f"xoc{half}{i}", cascode) for i in range(count)]
+        rows += [(f"xo{half}", fingered(unit, count)), (f"xoc{half}", fingered(cascode, count))]
         rows += [(f"xs{half}", {"w": "2u", "l": "0.45u"}), (f"xd{half}", {"w": "2u", "l": "0.45u"})]
 
     # sink reference and NMOS cascode line
     rows += [("xnu", unit), ("xnc", cascode)]
-    rows += [(f"xnr{i}", {"w": um(sink_w), "l": "8u"}) for i in range(round(UNIT / follower))]
+    rows += [("xnr", fingered({"w": um(sink_w), "l": "8u"}, round(UNIT / follower)))]
     rows += [("xcu", {"w": "1u", "l": "4u"}), ("xcd", {"w": "0.5u", "l": "16u"})]
     rows += [("xip", {"w": "1u", "l": "0.45u"}), ("xin", {"w": "1u", "l": "0.45u"})]
     return rows

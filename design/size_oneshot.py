@@ -18,25 +18,20 @@ def main():
           file=sys.stderr)
 
     # level shifter with its vddok gate and hold-off
-    prefix = "nyarc_oneshot_channel"
     for name in ("xlsn0", "xlsok", "xlsn1"):
-        print(f"{prefix}/{name} w=1u l=0.45u")
+        print(f"{name} w=1u l=0.45u")
     for name in ("xlsp0", "xlsp1"):
-        print(f"{prefix}/{name} w=0.3u l=1u")
-    print(f"{prefix}/xlsoff w=0.3u l=0.45u")
+        print(f"{name} w=0.3u l=1u")
+    print("xlsoff w=0.3u l=0.45u")
 
-    # unit banks with their source switches, sized for a drop under 50 mV
-    for index in range(TIMING_UNITS):
-        print(f"{prefix}/xut{index} w=4u l=4u")
-    print(f"{prefix}/xst w=1u l=0.45u")
-    for index in range(TIMING_UNITS):
-        print(f"{prefix}/xct{index} w=4u l=1u")
-    print(f"{prefix}/xrst w=1u l=0.45u")
-    for index in range(PULSE_UNITS):
-        print(f"{prefix}/xup{index} w=4u l=4u")
-    print(f"{prefix}/xsp w=2u l=0.45u")
-    for index in range(PULSE_UNITS):
-        print(f"{prefix}/xcp{index} w=4u l=1u")
+    # unit banks as fingered devices, source switches sized for a drop under 50 mV
+    print(f"xut w={4 * TIMING_UNITS}u l=4u ng={TIMING_UNITS}")
+    print("xst w=1u l=0.45u")
+    print(f"xct w={4 * TIMING_UNITS}u l=1u ng={TIMING_UNITS}")
+    print("xrst w=1u l=0.45u")
+    print(f"xup w={4 * PULSE_UNITS}u l=4u ng={PULSE_UNITS}")
+    print("xsp w=2u l=0.45u")
+    print(f"xcp w={4 * PULSE_UNITS}u l=1u ng={PULSE_UNITS}")
     return 0
 
 

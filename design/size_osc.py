@@ -32,24 +32,23 @@ def comparator(prefix, tail_units, gain):
     print(f"# {prefix}: branch {branch * 1e6:.2g} uA, pair {pair * 1e6:.3g} um, load {load * 1e6:.3g} um, "
           f"up {up * 1e6:.3g} um", file=sys.stderr)
 
-    # tail fingers
-    for index in range(tail_units):
-        name = f"xtail{index}" if tail_units > 1 else "xtail"
-        print(f"{prefix}/{name} w=4u l=4u")
+    # tail as one device of unit fingers
+    fingers = f" ng={tail_units}" if tail_units > 1 else ""
+    print(f"xtail w={4 * tail_units}u l=4u{fingers}")
 
     # pair, loads, mirrors
     for index in range(2):
-        print(f"{prefix}/xpair{index} w={microns(pair, 0.5e-6)} l=0.45u")
+        print(f"xpair{index} w={microns(pair, 0.5e-6)} l=0.45u")
     for index in range(2):
-        print(f"{prefix}/xload{index} w={microns(load_width)} l=1u")
+        print(f"xload{index} w={microns(load_width)} l=1u")
     for index in range(2):
-        print(f"{prefix}/xsink{index} w={microns(gain * load_width)} l=1u")
+        print(f"xsink{index} w={microns(gain * load_width)} l=1u")
     for index in range(2):
-        print(f"{prefix}/xup{index} w={microns(up)} l=1u")
+        print(f"xup{index} w={microns(up)} l=1u")
 
     # skewed inverter, trip near 0.35 V
-    print(f"{prefix}/xinvn w=0.6u l=0.13u")
-    print(f"{prefix}/xinvp w=0.15u l=0.5u")
+    print("xinvn w=0.6u l=0.13u")
+    print("xinvp w=0.15u l=0.5u")
 
 
 def main():
@@ -57,19 +56,19 @@ def main():
 
     # reset switches discharge 1 pF well inside 50 ns at 1.08 V of gate drive
     for name in ("xsw1", "xsw2"):
-        print(f"nyarc_osc/{name} w=2u l=0.45u")
+        print(f"{name} w=2u l=0.45u")
 
     # level shifter, pull-downs four times the cross-coupled loads
     for name in ("xlsn0", "xlsn1"):
-        print(f"nyarc_osc/{name} w=1u l=0.45u")
+        print(f"{name} w=1u l=0.45u")
     for name in ("xlsp0", "xlsp1"):
-        print(f"nyarc_osc/{name} w=0.3u l=1u")
+        print(f"{name} w=0.3u l=1u")
 
     # steering and dither switches
     for name in ("xst1", "xst2"):
-        print(f"nyarc_osc/{name} w=1u l=0.45u")
+        print(f"{name} w=1u l=0.45u")
     for index in range(4):
-        print(f"nyarc_osc/xdt{index} w=0.5u l=0.45u")
+        print(f"xdt{index} w=0.5u l=0.45u")
     return 0
 
 

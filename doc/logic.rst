@@ -3,8 +3,10 @@ Conversion logic
 
 ``nyarc_ctrl`` (``rtl/nyarc_ctrl.sv``) runs the conversion. It turns the
 oscillators on, counts the 256 MHz clock cycles with ``phase`` high and low
-over 64 REF periods and divides the two counts into a 13-bit code. Most of the
-logic is clocked by REF, A and B themselves or by gated copies of ``clk``.
+over 64 REF periods and divides the two counts into a 13-bit code. Almost all
+of the logic is clocked by REF, A and B themselves or by gated copies of
+``clk``. The only flops that see the full clock rate are the first stages of
+the ripple counters, and each runs only while its count is needed.
 
 Ports
 -----
@@ -30,12 +32,11 @@ error      out   the last conversion had no lock, or REF stopped
 Conversion sequence
 -------------------
 
-When ``start`` is seen high, ``en`` and ``busy`` rise. A counter clocked by REF
-counts 32 periods while the oscillators lock, then opens the window for the
-next 64 periods. Two periods before the window, the count clock starts, and
-the window and ``phase`` are each read through a two-flop synchronizer.
-Every clock in the window advances either the high or the low counter. At the
-window's end the division runs for 16 clocks:
+When ``start`` is seen high, ``en`` and ``busy`` rise. A period counter
+clocked by REF counts 32 periods while the oscillators lock, then opens the
+window for the next 64 periods. In the window every clock cycle advances
+either the high or the low counter. At the window's end the division runs for
+16 clocks:
 
     code = min(8191, floor(8192 high / (high + low)))
 
@@ -47,19 +48,77 @@ after the result is written.
 Result flags
 ------------
 
-``valid`` is cleared when the division starts, 15 clocks before the new code,
+``valid`` is cleared when the division starts, 16 clocks before the new code,
 and set with it. ``code`` and ``error`` never change while ``valid`` is high.
 
 ``error`` is set with the code when A or B did not rise exactly 64 times in
-the window, or when ``high + low`` lies outside 6,144 to 10,240. The rises are
-counted by Gray counters clocked by ``out_a`` and ``out_b`` and sampled at the
-window's first and last REF rise. If one oscillator slipped, the code shows
-the side it went to: more A rises than B rises gives 8191, fewer gives 0.
+the window, when ``high + low`` lies outside 6,144 to 10,240, or when either
+counter passed 16,383. If one oscillator slipped, the code shows the side it
+went to: more A rises than B rises gives 8191, fewer gives 0.
 
 When no REF rise is seen for 1,024 clocks, ``en`` falls, ``error`` is set and
 ``valid`` is cleared, and ``code`` keeps the last result. The logic then waits
-for ``start`` to go low before it accepts a new request. The testbench
-measures 1,029 clocks from the last REF rise to ``en`` falling.
+for ``start`` to go low before it accepts a new request.
+
+Counting
+--------
+
+The clock reaches the two counters through two ``sg13g2_lgcp_1`` gates. The
+high gate is enabled by the window and ``phase``, the low gate by the window
+and the inverted ``phase``, so exactly one counter is clocked in each window
+cycle. The gates' latches sample ``phase`` and the window flag while ``clk``
+is low, which does the job of the synchronizers. A ``phase`` edge that meets
+the latch closing at ``clk``'s rise can leave the latch metastable for a
+moment. That costs at most one count per ``phase`` edge, about 128 edges in a
+window.
+
+The counters are 15-bit ripple down-counters. Only their first stages run at
+the clock rate, and every later stage runs at half the rate of the one before.
+Bit 14 only marks an overflow, so the counts themselves are 14 bits. The
+division reads the counters through AND gates that stay shut while they
+count, so the arithmetic is quiet during the window.
+
+A's and B's rises are counted in their own domains by 7-bit ripple counters.
+A rises just after REF's rise, so A's counter is enabled by a copy of the
+window taken at REF's falling edge. B rises just after REF's fall, so its
+counter uses the window flag itself. The high, low and rise counters are
+cleared from the fourth to the thirty-first period of each wait, after the
+division has read them.
+
+================ ============================= ============================
+Domain           Clocked by                    Contents
+================ ============================= ============================
+REF rise         ``ref``                       period count, window, dither
+                                               LFSR, counter clear
+REF fall         ``ref`` falling               A's window
+A, B             ``out_a``, ``out_b``          rise counters
+high, low        ``clk`` through lgcp gates    15-bit ripple counters
+prescaler        ``clk`` through an AND gate   4-bit ripple prescaler
+tick             counter bit 3 or prescaler    REF timeout timer
+control          ``clk`` through an lgcp gate  start, window end, timeout,
+                                               division, result
+================ ============================= ============================
+
+Note that the ripple stages, the tick and the gated clocks are clocked by
+cell outputs, so static timing needs generated clocks on each of them.
+
+REF timeout
+-----------
+
+The timeout is counted in ticks of 16 clocks by a 7-bit ripple timer, which
+is held cleared from each REF rise to the next tick and stops at 64 ticks. In
+the window the tick is the exclusive OR of bit 3 of the two counters, which
+costs nothing extra because exactly one counter runs in every cycle. Outside
+the window, while the logic waits for REF, a 4-bit ripple prescaler supplies
+the tick. The prescaler is gated by a plain AND cell, because a runt pulse at
+its enable can only move the timeout by one tick.
+
+``en`` is dropped directly by the timer, ahead of the control clock, and the
+control domain then sets ``error``. The testbench measures 1,025 clocks from
+the last REF rise to ``en`` falling when REF stops in the window, and 1,024
+clocks from ``en`` rising when REF never starts. When ``phase`` still toggles
+in the window, the split between the two counters can move the timeout by up
+to one tick.
 
 Dither
 ------
@@ -70,41 +129,59 @@ periods contain each of the 64 states once. Each bit is therefore high in
 exactly 32 of the window's periods, and each of the four combinations appears
 16 times. Outside a conversion ``dither`` is 0.
 
+The LFSR is reset by ``rst_n`` only. It steps at every REF rise of a
+conversion and once more at the first rise, so one conversion takes 97 steps
+and successive windows start 33 states apart. The counting residue of a
+conversion therefore changes from one conversion to the next instead of
+repeating on every conversion of a die, and both bits stay balanced over each
+window.
+
 In a noiseless testbench run, the code differs from the ideal ratio by up to
 7 codes, because the dither spreads the sampling phase pseudo-randomly rather
 than evenly. The division itself matches 8192 high/total within 1 code.
 
-Clock gating
+Verification
 ------------
 
-The clock is gated with ``sg13g2_lgcp_1`` cells (a latch-based gate in
-simulation):
+``tests/test_logic.py`` runs ``tests/logic/tb_nyarc_ctrl.sv`` in Icarus and
+tests the power parser. The testbench checks the outputs after reset, the
+code against the counted ratio and the ideal ratio at six REF periods and
+ratios, the dither balance, a slip of A and of B, a total out of range, REF
+stopping in the window, REF never starting, back-to-back conversions, and
+that successive windows start 33 LFSR states apart. You can run it with::
 
-================ ============================ ==============================
-Domain           Clocked by                   Contents
-================ ============================ ==============================
-prescaler        ``clk`` while requested      3-bit ripple divider
-tick             prescaler MSB (clk / 8)      start synchronizer, timeout,
-                                              sequencing
-count            ``clk`` from 2 periods       window and ``phase``
-                 before the window to its end synchronizers
-high, low        count clock with ``phase``   16-bit ripple counters
-divide           ``clk`` during the division  divider, result registers
-REF, A, B        the oscillators              period count, dither, rises
-================ ============================ ==============================
+    python3 -m pytest -q tests/test_logic.py
 
-Note that the tick domain and the ripple counters are clocked by flop
-outputs, so static timing needs generated clocks on ``prescale[2]`` and on
-each ripple stage.
+The full testbench has not been run on the synthesized netlist, and static
+timing and the OpenROAD flow have not been run on this design. The power run
+below simulates one conversion on the synthesized netlist.
 
 Power
 -----
 
-The supply current averaged over one conversion is 199 uA at typical (1.2 V,
-25 C), well over the 40 uA target. About 90% of it is the clock pins of the
-flops that run at the full rate: the prescaler's first stage, the four
-synchronizer flops and the first stages of the two counters. You can
-reproduce the figure with::
+The supply current averaged over one conversion is 70.1 uA at typical
+(1.2 V, 25 C), against a target of 40 uA. The first cut of the logic drew
+199 uA.
+
+======================================== ============
+Part                                     Current (uA)
+======================================== ============
+High and low counters with their gates   38.8
+Prescaler for the wait                   13.7
+Timeout timer and its flags              4.8
+Control clock gate                       3.6
+REF, A and B domains, division, logic    9.3
+Total                                    70.1
+======================================== ============
+
+The counters alone leave about 1 uA of the target for everything else.
+Each counted clock costs about 0.2 pJ in a ripple counter built from the
+kit's ``sg13g2_dfrbpq_1``, half of it in the first stage, and a window
+counts about 8,200 clocks. A REF timeout that also works before the window
+needs a clock-rate prescaler during the wait, which is why it is the next
+largest item. ``doc/failures/logic-clock-power.rst`` records the shortfall.
+
+You can reproduce the figure with::
 
     make power
 
@@ -117,6 +194,7 @@ Cosimulation
 
 ``make cosim`` builds ``build/cosim/nyarc_cosim.so`` with Verilator. The
 wrapper ``rtl/nyarc_cosim.sv`` holds the 256 MHz clock, so ngspice never steps
-on its edges. ``benches/logic.inc`` holds the subcircuit ``nyarc_logic``, whose
-inputs are loaded by ``sg13g2_buf_1`` cells and whose outputs are driven by
-``sg13g2_buf_2`` cells on ``vdd``.
+on its edges. ``benches/logic.inc`` holds the subcircuit ``nyarc_logic``. Its
+``ref``, ``phase``, ``out_a`` and ``out_b`` inputs are loaded by
+``sg13g2_buf_1`` cells, and ``en`` and ``dither`` drive the analog blocks
+through ``sg13g2_buf_2`` cells on ``vdd``.

@@ -151,3 +151,40 @@ def test_trim_side_and_nearest_step():
 def test_corner_needs_signoff_environment():
     with pytest.raises(core_run.RunError, match="SIGNOFF_"):
         core_run.Corner({})
+
+
+def test_until_cuts_the_wave():
+    base = wave(0.5, count=10)
+    cut = measure.until(base, 2.5 * T)
+    assert cut["time"][-1] <= 2.5 * T and len(cut["ref"]) == len(cut["time"])
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        measure.until(base, -1.0)
+
+
+def test_convert_exact_code_and_residue(tmp_path):
+    count = post.WAIT_PERIODS + post.WINDOW_PERIODS + 3
+    base = wave(0.3, count=count)
+    with (tmp_path / "convert.txt").open("w") as handle:
+        for t, r, p in zip(base["time"][::5], base["ref"][::5], base["phase"][::5]):
+            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {p:.6e}\n")
+    (tmp_path / "run.log").write_text("code = 2.470000e+03\n")
+    lines = []
+    original = print
+    try:
+        post.print = lambda text: lines.append(text)
+        post.convert(tmp_path, VDD)
+    finally:
+        post.print = original
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert figures["exact_code"] == pytest.approx(0.3 * 8192, abs=1.0)
+    assert figures["count_residue"] == pytest.approx(2470 - 0.3 * 8192, abs=1.0)
+
+
+def test_convert_needs_a_whole_conversion(tmp_path):
+    base = wave(0.3, count=20)
+    with (tmp_path / "convert.txt").open("w") as handle:
+        for t, r, p in zip(base["time"], base["ref"], base["phase"]):
+            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {p:.6e}\n")
+    (tmp_path / "run.log").write_text("code = 4096\n")
+    with pytest.raises(measure.MeasureError, match="fewer than a conversion"):
+        post.convert(tmp_path, VDD)

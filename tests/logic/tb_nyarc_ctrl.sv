@@ -107,6 +107,31 @@ module tb_nyarc_ctrl;
     end
   end
 
+  // record the LFSR state at each window's first REF rise; a completed
+  // conversion takes 97 steps, so the next window starts 33 states later
+  function automatic logic [5:0] lfsr_step(logic [5:0] state);
+    return {state[4:0], state[5] ^ state[4] ^ (state[4:0] == 5'd0)};
+  endfunction
+
+  bit window_before = 0;
+  bit have_window_start = 0;
+  logic [5:0] window_start;
+  int window_start_misses = 0;
+  int window_starts = 0;
+  always @(posedge ref_out) begin
+    #(1.0);
+    if (dut.window && !window_before) begin
+      logic [5:0] expected;
+      expected = window_start;
+      repeat (33) expected = lfsr_step(expected);
+      if (have_window_start && dut.lfsr != expected) window_start_misses++;
+      if (have_window_start) window_starts++;
+      window_start = dut.lfsr;
+      have_window_start = 1;
+    end
+    window_before = dut.window;
+  end
+
   task automatic check(bit condition, string message);
     if (condition) $display("  pass: %s", message);
     else begin
@@ -205,6 +230,11 @@ module tb_nyarc_ctrl;
     convert(result, result_error);
     check(result_error, $sformatf("error set with code %0d", result));
 
+    // dither start states of the completed conversions so far
+    check(window_starts >= 8 && window_start_misses == 0,
+          $sformatf("%0d successive windows start 33 LFSR states apart (%0d misses)",
+                    window_starts, window_start_misses));
+
     // REF stops in the window
     configure(128.4, 0.5);
     stop_period = 50;
@@ -218,6 +248,23 @@ module tb_nyarc_ctrl;
     check((stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_CLOCKS + TIMEOUT_MARGIN &&
           (stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS,
           $sformatf("en low %.1f clocks after the last REF rise", (stop_time - last_ref_rise) / CLOCK_NS));
+    repeat (16) @(posedge clk);
+    check(error && !valid && !busy, "error set, valid and busy low");
+    have_window_start = 0;
+    repeat (40) @(posedge clk);
+
+    // REF never starts: the prescaler times the wait
+    configure(128.4, 0.5);
+    stop_period = 0;
+    $display("REF never starts");
+    start = 1;
+    @(posedge en);
+    stop_time = $realtime;
+    wait (!en);
+    check(($realtime - stop_time) / CLOCK_NS <= TIMEOUT_CLOCKS + TIMEOUT_MARGIN &&
+          ($realtime - stop_time) / CLOCK_NS >= TIMEOUT_CLOCKS,
+          $sformatf("en low %.1f clocks after it rose", ($realtime - stop_time) / CLOCK_NS));
+    start = 0;
     repeat (16) @(posedge clk);
     check(error && !valid && !busy, "error set, valid and busy low");
     repeat (40) @(posedge clk);
@@ -237,6 +284,7 @@ module tb_nyarc_ctrl;
     start = 0;
     wait (!busy);
     check(!en, "en low after start falls");
+    check(window_start_misses == 0, "back-to-back windows start 33 LFSR states apart");
 
     if (failures == 0) $display("ALL CHECKS PASSED");
     else $display("%0d CHECKS FAILED", failures);
