@@ -29,7 +29,9 @@ xinvp outb out vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 * One channel
 * The sources are switched between each unit bank and its cascodes. The injected node then
 * sees only the cascode drains, which stay joined to C1, and the charge of the switched node
-* passes through the cascodes whatever C1's voltage.
+* passes through the cascodes whatever C1's voltage. Between pulses a weak NMOS holds each
+* switched node at vdd, below the cascode gates, so the node never floats towards C1 and every
+* pulse starts from the same charge.
 .subckt nyarc_oneshot_channel vdda vdd vss vbp vbpc vt en vddok clk cu inj
 
 * pulse flip-flop, cleared at the crossing
@@ -48,6 +50,8 @@ xlsoff gate vddok vdda vdda sg13_hv_pmos w=0.3u l=0.45u
 xut ut vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
 xst uts gate ut vdda sg13_hv_pmos w=1u l=0.45u
 xct cu vbpc uts vdda sg13_hv_pmos w=20u l=1u ng=5
+; hold at vdd between pulses, weak for the overlap with xst
+xkt uts gate vdd vss sg13_hv_nmos w=0.3u l=0.45u
 
 * timing reset and comparator
 xrst cu gate vss vss sg13_hv_nmos w=1u l=0.45u
@@ -57,6 +61,8 @@ xcmp vdda vdd vss vbp cu vt cmpb nyarc_oneshot_comparator
 xup up vbp vdda vdda sg13_hv_pmos w=36u l=4u ng=9
 xsp ups gate up vdda sg13_hv_pmos w=2u l=0.45u
 xcp inj vbpc ups vdda sg13_hv_pmos w=36u l=1u ng=9
+; weak, so the overlap with xsp at the pulse edges draws little from up
+xkp ups gate vdd vss sg13_hv_nmos w=0.3u l=0.45u
 
 * wire load of the injected node
 xwinj inj vss cparasitic c=2f

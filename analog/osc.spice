@@ -15,6 +15,9 @@ xpair1 d1 vt tail vdda sg13_hv_pmos w=2.5u l=0.45u
 * diode loads
 xload0 d0 d0 vss vss sg13_lv_nmos w=0.3u l=1u
 xload1 d1 d1 vss vss sg13_lv_nmos w=0.3u l=1u
+; a sixteenth of a unit keeps the idle side's diode and mirror from floating
+xbleed0 d0 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
+xbleed1 d1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
 
 * mirrors onto vdd, gain 2 for speed
 ; 1 um lengths hold the early trip from unequal drain voltages to a few mV at 125 C

@@ -32,6 +32,10 @@ def main():
     print(f"xup w={4 * PULSE_UNITS}u l=4u ng={PULSE_UNITS}")
     print("xsp w=2u l=0.45u")
     print(f"xcp w={4 * PULSE_UNITS}u l=1u ng={PULSE_UNITS}")
+
+    # weak holds on the switched nodes between pulses
+    for name in ("xkt", "xkp"):
+        print(f"{name} w=0.3u l=0.45u")
     return 0
 
 

@@ -22,7 +22,7 @@ def microns(value, grid=GRID, least=LEAST_WIDTH):
     return f"{max(least, round(value / grid) * grid) * 1e6:.3g}u"
 
 
-def comparator(prefix, tail_units, gain):
+def comparator(prefix, tail_units, gain, bleed=False):
     """Lines of one comparator, from its tail current."""
     branch = tail_units * UNIT_CURRENT / 2
     pair = Table("hv_pmos", 0.45e-6).width(branch, PAIR_GM_ID)
@@ -41,6 +41,11 @@ def comparator(prefix, tail_units, gain):
         print(f"xpair{index} w={microns(pair, 0.5e-6)} l=0.45u")
     for index in range(2):
         print(f"xload{index} w={microns(load_width)} l=1u")
+
+    # equal bleeds into both diodes, so neither side idles at zero current
+    if bleed:
+        for index in range(2):
+            print(f"xbleed{index} w=0.5u l=8u")
     for index in range(2):
         print(f"xsink{index} w={microns(gain * load_width)} l=1u")
     for index in range(2):
@@ -52,7 +57,7 @@ def comparator(prefix, tail_units, gain):
 
 
 def main():
-    comparator("nyarc_osc_comparator", TAIL_UNITS, MIRROR_GAIN)
+    comparator("nyarc_osc_comparator", TAIL_UNITS, MIRROR_GAIN, bleed=True)
 
     # reset switches discharge 1 pF well inside 50 ns at 1.08 V of gate drive
     for name in ("xsw1", "xsw2"):

@@ -124,3 +124,113 @@ Cases from the second reading
        from the logic.
      - The acquire and convert benches start every oscillator from reset,
        with ``en`` driven by the logic.
+
+Review of the two-bit dither
+----------------------------
+
+The dither was changed from one 8 fF bit to two bits worth about 1/4 and 1/2
+of a clock (case C1). A reader who had no part in the change worked it through
+with a model of the counting (the logic's LFSR bit for bit, the lag
+contraction of 0.32 a period), short Icarus runs of the RTL and four short
+ngspice runs of REF at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - One conversion still counts up to 22 codes away from the exact time
+       ratio at some REF periods (106.7 clocks at the fast corner), because
+       128 edges sampled at spread phases leave a residue of about 3.2 codes
+       rms. The LFSR restarted at one state every conversion, so the error
+       was the same on every conversion of a die.
+     - serious
+     - The LFSR resets only with ``rst_n`` and steps once more at each
+       conversion's start, so successive windows start 33 states apart. The
+       trim procedure averages 16 conversions. The single-conversion residue
+       is a term of the code noise. R1's aim of 2 codes for one conversion is
+       dropped.
+     - The logic's own test checks the 33-state step. The convert bench
+       prints ``exact_code`` and ``count_residue``. The logic bench sweep of
+       start phases and the averaging trim procedure are not built yet
+       (pending).
+   * - D2
+     - Both dither bits high lengthen REF's period by about 2.8 ns, and A's
+       and B's lags fall by about 1.4 ns (0.017 t_p), a third of the lock
+       window's 0.045 t_p margin.
+     - minor
+     - A line of 0.017 t_p in the window budget, and the early-edge lock
+       check run with both dither bits high.
+     - Open: the offset bench checks the late edge with dither low (pending).
+   * - D3
+     - The convert bench's 64 frac(T_L/T_clk) says nothing about the
+       counting error once dither is on.
+     - minor
+     - Print the exact ratio over the logic's window and the counted code's
+       distance from it.
+     - The convert bench (``exact_code``, ``count_residue``).
+   * - D4
+     - Outside the change: the first logic drew 199 uA against its 40 uA
+       share.
+     - serious
+     - Counting redesigned with gated ripple counters (see below).
+     - The current bench; the logic still draws about 70 uA (pending).
+
+Review of the gated counting
+----------------------------
+
+To cut the logic's current, phase is no longer synchronised. Two kit
+clock-gating cells gate ``clk`` with the window and ``phase`` (or its
+inverse) into two ripple counters, A's and B's rises are counted in their own
+domains, and control runs on a third gated clock. A reader who had no part in
+the change worked it through with Icarus runs of the RTL and OpenSTA on the
+synthesised netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The division misses setup at the slow corner with the 5% derate by
+       3.1 ns: the path from the count read through ``high + low`` and the
+       subtract takes about 8 ns against a 3.9 ns clock.
+     - serious
+     - Register the total before the loop and run one division step every
+       second clock, with a written two-cycle constraint.
+     - OpenSTA on the synthesised netlist; the flow rows are not built yet
+       (pending).
+   * - L2
+     - The plain AND gate in front of the timeout prescaler fails its
+       clock-gating hold check at both corners.
+     - serious
+     - A clock-gating cell in its place.
+     - The flow rows (pending).
+   * - L3
+     - A REF rise a few hundred picoseconds before a timer tick clears only
+       some timer bits, so the REF timeout can fire on a healthy conversion.
+     - serious
+     - The clear passes two flops on the tick clock, and the timeout is
+       registered before it reaches ``en``.
+     - The logic's own test; a gate-level sweep of REF's rise across a tick
+       edge is not built yet (pending with the logic bench).
+   * - L4
+     - A counter that wraps past 32,767 is not flagged, so a grossly slow REF
+       with phase high 85% of the time gives a wrong code with no error.
+     - minor
+     - A sticky overflow flag.
+     - A case in the logic's own test at 640 clocks a period.
+
+The phase-edge hazard at the gates (at most one count an edge), the window
+alignment with REF's rises, the A and B rise counts, reset, start and REF-stop
+sequences, the division's arithmetic and the dither's balance were worked
+through and came out sound.

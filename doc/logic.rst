@@ -36,7 +36,7 @@ When ``start`` is seen high, ``en`` and ``busy`` rise. A period counter
 clocked by REF counts 32 periods while the oscillators lock, then opens the
 window for the next 64 periods. In the window every clock cycle advances
 either the high or the low counter. At the window's end the division runs for
-16 clocks:
+32 clocks:
 
     code = min(8191, floor(8192 high / (high + low)))
 
@@ -48,13 +48,16 @@ after the result is written.
 Result flags
 ------------
 
-``valid`` is cleared when the division starts, 16 clocks before the new code,
+``valid`` is cleared when the division starts, 32 clocks before the new code,
 and set with it. ``code`` and ``error`` never change while ``valid`` is high.
 
 ``error`` is set with the code when A or B did not rise exactly 64 times in
 the window, when ``high + low`` lies outside 6,144 to 10,240, or when either
-counter passed 16,383. If one oscillator slipped, the code shows the side it
-went to: more A rises than B rises gives 8191, fewer gives 0.
+counter passed 16,383. Each counter has its own overflow flag, which is set
+when the counter's top bit falls and stays set until the counters are next
+cleared, so a counter that wraps past 32,767 is still flagged. If one
+oscillator slipped, the code shows the side it went to: more A rises than B
+rises gives 8191, fewer gives 0.
 
 When no REF rise is seen for 1,024 clocks, ``en`` falls, ``error`` is set and
 ``valid`` is cleared, and ``code`` keeps the last result. The logic then waits
@@ -93,8 +96,11 @@ REF rise         ``ref``                       period count, window, dither
 REF fall         ``ref`` falling               A's window
 A, B             ``out_a``, ``out_b``          rise counters
 high, low        ``clk`` through lgcp gates    15-bit ripple counters
-prescaler        ``clk`` through an AND gate   4-bit ripple prescaler
+counter top bit  bit 14 falling                overflow flags
+prescaler        ``clk`` through an lgcp gate  4-bit ripple prescaler
 tick             counter bit 3 or prescaler    REF timeout timer
+tick falling     counter bit 3 or prescaler    REF synchronizer, timer
+                                               clear, timeout flag
 control          ``clk`` through an lgcp gate  start, window end, timeout,
                                                division, result
 ================ ============================= ============================
@@ -106,19 +112,27 @@ REF timeout
 -----------
 
 The timeout is counted in ticks of 16 clocks by a 7-bit ripple timer, which
-is held cleared from each REF rise to the next tick and stops at 64 ticks. In
-the window the tick is the exclusive OR of bit 3 of the two counters, which
-costs nothing extra because exactly one counter runs in every cycle. Outside
-the window, while the logic waits for REF, a 4-bit ripple prescaler supplies
-the tick. The prescaler is gated by a plain AND cell, because a runt pulse at
-its enable can only move the timeout by one tick.
+stops after 63 ticks. In the window the tick is the exclusive OR of bit 3 of
+the two counters, which costs nothing extra because exactly one counter runs
+in every cycle. Outside the window, while the logic waits for REF, a 4-bit
+ripple prescaler supplies the tick. The prescaler has its own
+``sg13g2_lgcp_1`` gate.
 
-``en`` is dropped directly by the timer, ahead of the control clock, and the
-control domain then sets ``error``. The testbench measures 1,025 clocks from
-the last REF rise to ``en`` falling when REF stops in the window, and 1,024
-clocks from ``en`` rising when REF never starts. When ``phase`` still toggles
-in the window, the split between the two counters can move the timeout by up
-to one tick.
+``ref`` toggles a flop at every REF rise, and two flops on the tick's falling
+edge synchronize the toggle. When they differ, a third flop clears the timer
+for exactly one tick. The same flop holds the timer cleared over the first
+tick after ``en`` rises. The clear is asynchronous, but it comes straight
+from a flop and changes only at the tick's fall, half a tick away from the
+rise that the timer counts on. When the timer stops, a flop on the tick's
+fall raises ``timed_out``, which drops ``en`` ahead of the control clock, and
+the control domain then sets ``error``.
+
+Because of the synchronizer, the timeout lands between 65 and 66 ticks after
+the last REF rise. When ``phase`` still toggles in the window, the split
+between the two counters moves it by up to half a tick more. The testbench
+accepts 1,024 to 1,064 clocks. A sweep of 24 stop points gave 1,040 to 1,061
+clocks from the last REF rise when REF stops in the window, and 1,033 clocks
+from ``en`` rising when REF never starts.
 
 Dither
 ------
@@ -140,26 +154,61 @@ In a noiseless testbench run, the code differs from the ideal ratio by up to
 7 codes, because the dither spreads the sampling phase pseudo-randomly rather
 than evenly. The division itself matches 8192 high/total within 1 code.
 
+Division
+--------
+
+At the window's end ``reading`` opens the counters' read gates. The division
+then advances on every second control clock only. Its first step stores
+``high`` as the starting remainder and ``high + low`` in ``total_held``, and
+the next 14 steps each subtract ``total_held`` from the remainder and shift in
+one quotient bit. The last step writes ``code`` and ``error``. Every path from
+``reading``, the counters, ``total_held``, the remainder and the quotient into
+``total_held``, the remainder, the quotient, ``code`` and ``error`` therefore
+has two clocks. ``design/logic_timing.sdc`` declares them as multicycle paths
+of 2, and the rest of the control logic is timed on one clock.
+
+You can check the timing on the synthesized netlist at the slow corner
+(1.08 V, 125 C, 5% derate) with::
+
+    make synth
+    SLOW_LIB=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+      sta -no_init -exit design/logic_sta.tcl
+
+==================================== ========= ===========
+Paths                                Arrival   Setup slack
+==================================== ========= ===========
+Division, two clocks (7.81 ns)       5.05 ns   2.56 ns
+Every other path on ``clk``          2.77 ns   0.93 ns
+==================================== ========= ===========
+
+The worst hold slack on ``clk`` is 0.28 ns. Synthesis maps for delay against
+the 3.906 ns clock so that abc buffers the wide fanouts of the division's
+enables.
+
 Verification
 ------------
 
 ``tests/test_logic.py`` runs ``tests/logic/tb_nyarc_ctrl.sv`` in Icarus and
 tests the power parser. The testbench checks the outputs after reset, the
 code against the counted ratio and the ideal ratio at six REF periods and
-ratios, the dither balance, a slip of A and of B, a total out of range, REF
-stopping in the window, REF never starting, back-to-back conversions, and
-that successive windows start 33 LFSR states apart. You can run it with::
+ratios, the dither balance, a slip of A and of B, a total out of range, a high
+counter that wraps (REF at 640 clocks a period with ``phase`` high 85% of
+it), REF stopping in the window, REF never starting, back-to-back
+conversions, and that successive windows start 33 LFSR states apart. You can run it with::
 
     python3 -m pytest -q tests/test_logic.py
 
-The full testbench has not been run on the synthesized netlist, and static
-timing and the OpenROAD flow have not been run on this design. The power run
-below simulates one conversion on the synthesized netlist.
+The full testbench has not been run on the synthesized netlist, and the
+OpenROAD flow has not been run on this design. Static timing covers only the
+paths that ``clk`` reaches through the lgcp gates (the control domain and the
+first stages of the counters and the prescaler). The ripple stages and the
+tick have no generated clocks yet. The power run below simulates one
+conversion on the synthesized netlist.
 
 Power
 -----
 
-The supply current averaged over one conversion is 70.1 uA at typical
+The supply current averaged over one conversion is 79.9 uA at typical
 (1.2 V, 25 C), against a target of 40 uA. The first cut of the logic drew
 199 uA.
 
@@ -167,13 +216,16 @@ The supply current averaged over one conversion is 70.1 uA at typical
 Part                                     Current (uA)
 ======================================== ============
 High and low counters with their gates   38.8
-Prescaler for the wait                   13.7
-Timeout timer and its flags              4.8
-Control clock gate                       3.6
-REF, A and B domains, division, logic    9.3
-Total                                    70.1
+Prescaler for the wait with its gate     17.8
+Timeout timer, synchronizer and flags    7.3
+Control clock gate                       3.7
+REF, A and B domains, division, logic    12.3
+Total                                    79.9
 ======================================== ============
 
+The prescaler's lgcp gate draws about 4.8 uA from ``clk`` for the whole
+conversion, even while it is shut. The synchronizer, the timer clear and the
+timeout flag run at the tick rate and draw about 4.2 uA.
 The counters alone leave about 1 uA of the target for everything else.
 Each counted clock costs about 0.2 pJ in a ripple counter built from the
 kit's ``sg13g2_dfrbpq_1``, half of it in the first stage, and a window

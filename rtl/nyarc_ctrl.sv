@@ -25,14 +25,15 @@ module nyarc_ctrl (
   localparam int TOTAL_MAX      = 10240;
   localparam int COUNT_BITS     = 15;
   localparam int TIMER_BITS     = 7;
-  localparam int TIMEOUT_TICKS  = 64;
+  localparam int TIMEOUT_TICKS  = 63;
+  localparam int TIMER_END      = 2**TIMER_BITS - TIMEOUT_TICKS;
 
   logic running;
   logic hold;
   logic dividing;
   logic timed_out;
 
-  // Drop en as soon as the timer expires, ahead of the control clock.
+  // Drop en as soon as the timeout flag rises, ahead of the control clock.
   assign en   = running & ~timed_out;
   assign busy = running | dividing;
 
@@ -61,27 +62,27 @@ module nyarc_ctrl (
 
   always_ff @(posedge \ref or negedge running)
     if (!running) begin
-      period    <= '0;
-      window    <= 1'b0;
-      clear_ref <= 1'b0;
-      dither    <= 2'b00;
+      period     <= '0;
+      window     <= 1'b0;
+      clear_ref  <= 1'b0;
+      dither     <= 2'b00;
+      ref_toggle <= 1'b0;
     end else begin
-      period    <= period_next;
-      window    <= period_next >= 7'(WAIT_PERIODS);
-      clear_ref <= period_next >= 7'(CLEAR_FIRST) && period_next < 7'(WAIT_PERIODS - 1);
-      dither    <= {lfsr_next[3], lfsr_next[0]};
+      period     <= period_next;
+      ref_toggle <= ~ref_toggle;
+      window     <= period_next >= 7'(WAIT_PERIODS);
+      clear_ref  <= period_next >= 7'(CLEAR_FIRST) && period_next < 7'(WAIT_PERIODS - 1);
+      dither     <= {lfsr_next[3], lfsr_next[0]};
     end
 
-  // Reset the LFSR and the toggles with rst_n only, so that the dither runs on
-  // from one conversion to the next and no toggle fakes an event.
+  // Reset the LFSR and the done toggle with rst_n only, so that the dither
+  // runs on from one conversion to the next and no toggle fakes an event.
   always_ff @(posedge \ref or negedge rst_n)
     if (!rst_n) begin
       lfsr        <= 6'd1;
-      ref_toggle  <= 1'b0;
       done_toggle <= 1'b0;
     end else if (running) begin
-      lfsr       <= lfsr_next;
-      ref_toggle <= ~ref_toggle;
+      lfsr <= lfsr_next;
       if (period == 7'(LAST_PERIOD)) done_toggle <= ~done_toggle;
     end
 
@@ -132,19 +133,33 @@ module nyarc_ctrl (
     .clk(low_clk), .enable(1'b1), .clear(clear_counts), .count(low_down)
   );
 
+  // Flag a count past 16,384 until the next clear. The top bit of a
+  // down-counter falls on the 16,385th count and after every wrap, so a
+  // counter that wraps stays flagged. A count of exactly 16,384 leaves the
+  // total out of range instead.
+  logic high_overflow, low_overflow;
+
+  always_ff @(negedge high_down[COUNT_BITS-1] or posedge clear_counts)
+    if (clear_counts) high_overflow <= 1'b0;
+    else              high_overflow <= 1'b1;
+
+  always_ff @(negedge low_down[COUNT_BITS-1] or posedge clear_counts)
+    if (clear_counts) low_overflow <= 1'b0;
+    else              low_overflow <= 1'b1;
+
   // ---------------------------------------------------------------------
   // REF timeout: ticks of 16 clocks from the counters or a prescaler
 
   logic       prescale_clk;
   logic [3:0] prescale;
   logic       tick_clk;
-  logic       toggle_seen;
-  logic       tick_seen;
+  logic [1:0] ref_sync;
+  logic       armed;
+  logic       timer_clear;
   logic [TIMER_BITS-1:0] timer_down;
 
-  // Run the prescaler only while waiting outside the window. A runt pulse
-  // from this plain gate can only move the timeout by a tick.
-  nyarc_clock_and gate_prescale (
+  // Run the prescaler only while waiting outside the window.
+  nyarc_clock_gate gate_prescale (
     .clk(clk), .enable(running & ~window), .gclk(prescale_clk)
   );
 
@@ -156,26 +171,33 @@ module nyarc_ctrl (
   // clocked every cycle, so bit 3 of the pair toggles about every 8 clocks.
   assign tick_clk = window ? high_down[3] ^ low_down[3] : prescale[3];
 
-  always_ff @(posedge tick_clk or negedge rst_n)
-    if (!rst_n) toggle_seen <= 1'b0;
-    else        toggle_seen <= ref_toggle;
+  // Synchronize REF's toggle and clear the timer for one whole tick after
+  // each REF rise and after en rises. These flops run on the tick's fall, half
+  // a tick away from the timer's counting edge, so the asynchronous clear
+  // never releases near a count.
+  always_ff @(negedge tick_clk or negedge running)
+    if (!running) begin
+      ref_sync    <= '0;
+      armed       <= 1'b0;
+      timer_clear <= 1'b1;
+    end else begin
+      ref_sync    <= {ref_sync[0], ref_toggle};
+      armed       <= 1'b1;
+      timer_clear <= !armed || ref_sync[0] != ref_sync[1];
+    end
 
-  // Skip the first tick after en rises, because the down-counting prescaler
-  // gives it only one clock later.
-  always_ff @(posedge tick_clk or negedge running)
-    if (!running) tick_seen <= 1'b0;
-    else          tick_seen <= 1'b1;
-
-  // Hold the timer cleared from en and from each REF rise to the next tick.
   nyarc_ripple_counter #(.WIDTH(TIMER_BITS)) count_timer (
     .clk(tick_clk),
-    .enable(timer_down != 7'(TIMEOUT_TICKS)),
-    .clear(!tick_seen || ref_toggle != toggle_seen),
+    .enable(timer_down != 7'(TIMER_END)),
+    .clear(timer_clear),
     .count(timer_down)
   );
 
-  // Stop the down-counter at 64, which it reaches after 64 ticks.
-  assign timed_out = running && timer_down == 7'(TIMEOUT_TICKS);
+  // Register the timeout, so that en and the control gate see a clean edge
+  // rather than a decode of the ripple timer.
+  always_ff @(negedge tick_clk or negedge running)
+    if (!running) timed_out <= 1'b0;
+    else          timed_out <= timer_down == 7'(TIMER_END);
 
   // ---------------------------------------------------------------------
   // Control domain: start, window end, timeout and the division
@@ -185,7 +207,9 @@ module nyarc_ctrl (
   logic       done_seen;
   logic       halted;
   logic       reading;
+  logic       advance;
   logic [4:0] step;
+  logic [15:0] total_held;
   logic [17:0] remainder;
   logic [13:0] quotient;
 
@@ -207,11 +231,11 @@ module nyarc_ctrl (
   wire [6:0] rises_a = -down_a;
   wire [6:0] rises_b = -down_b;
 
-  wire overflow   = high[COUNT_BITS-1] | low[COUNT_BITS-1];
-  wire total_good = !overflow && total >= 16'(TOTAL_MIN) && total <= 16'(TOTAL_MAX);
+  wire overflow   = high_overflow | low_overflow;
+  wire total_good = !overflow && total_held >= 16'(TOTAL_MIN) && total_held <= 16'(TOTAL_MAX);
   wire rises_good = rises_a == 7'(WINDOW_PERIODS) && rises_b == 7'(WINDOW_PERIODS);
 
-  wire [18:0] trial = {1'b0, remainder} - {3'b0, total};
+  wire [18:0] trial = {1'b0, remainder} - {3'b0, total_held};
   wire        fits  = !trial[18];
 
   assign dividing = step != 5'd0;
@@ -226,7 +250,9 @@ module nyarc_ctrl (
       halted       <= 1'b0;
       hold         <= 1'b0;
       reading      <= 1'b0;
+      advance      <= 1'b0;
       step         <= '0;
+      total_held   <= '0;
       remainder    <= '0;
       quotient     <= '0;
       code         <= '0;
@@ -237,6 +263,7 @@ module nyarc_ctrl (
       done_sync    <= {done_sync[0], done_toggle};
       done_seen    <= done_sync[1];
       timeout_sync <= {timeout_sync[0], timed_out};
+      advance      <= dividing && !advance;
 
       if (timeout_sync[1] && running) begin
         // stop on a timeout and keep the last code
@@ -253,25 +280,36 @@ module nyarc_ctrl (
         reading <= 1'b1;
         step    <= 5'd1;
         valid   <= 1'b0;
-      end else if (step == 5'd1) begin
-        remainder <= {3'b0, high};
-        quotient  <= '0;
-        step      <= 5'd2;
-      end else if (step >= 5'd2 && step <= 5'd15) begin
-        remainder <= {fits ? trial[16:0] : remainder[16:0], 1'b0};
-        quotient  <= {quotient[12:0], fits};
-        step      <= step + 5'd1;
       end else if (dividing) begin
-        // a slipped oscillator forces the code to the side it slipped to
-        if (rises_good || rises_a == rises_b)
-          code <= quotient[13] ? 13'd8191 : quotient[12:0];
-        else
-          code <= rises_a > rises_b ? 13'd8191 : 13'd0;
-        error   <= !(rises_good && total_good);
-        valid   <= 1'b1;
-        step    <= '0;
-        reading <= 1'b0;
-        hold    <= running;
+        // Step the division on every second clock only. The arithmetic then
+        // has two clocks to settle, and design/logic_timing.sdc declares
+        // these paths multicycle.
+        if (advance)
+          case (step)
+            5'd1: begin
+              remainder  <= {3'b0, high};
+              total_held <= total;
+              quotient   <= '0;
+              step       <= 5'd2;
+            end
+            5'd16: begin
+              // a slipped oscillator forces the code to the side it slipped to
+              if (rises_good || rises_a == rises_b)
+                code <= quotient[13] ? 13'd8191 : quotient[12:0];
+              else
+                code <= rises_a > rises_b ? 13'd8191 : 13'd0;
+              error   <= !(rises_good && total_good);
+              valid   <= 1'b1;
+              step    <= '0;
+              reading <= 1'b0;
+              hold    <= running;
+            end
+            default: begin
+              remainder <= {fits ? trial[16:0] : remainder[16:0], 1'b0};
+              quotient  <= {quotient[12:0], fits};
+              step      <= step + 5'd1;
+            end
+          endcase
       end else if (!running && !halted && start_sync[1]) begin
         running <= 1'b1;
         hold    <= 1'b1;
@@ -299,21 +337,6 @@ module nyarc_clock_gate (
     if (!clk) enable_latched = enable;
 
   assign gclk = clk & enable_latched;
-`endif
-endmodule
-
-
-// Plain AND clock gate, for enables that change only while the clocked
-// logic ignores a runt pulse
-module nyarc_clock_and (
-  input  logic clk,
-  input  logic enable,
-  output logic gclk
-);
-`ifdef SYNTHESIS
-  sg13g2_and2_1 cell (.A(clk), .B(enable), .X(gclk));
-`else
-  assign gclk = clk & enable;
 `endif
 endmodule
 

@@ -5,7 +5,8 @@ module tb_nyarc_ctrl;
 
   localparam real CLOCK_NS = 3.90625;
   localparam int  TIMEOUT_CLOCKS = 1024;
-  localparam int  TIMEOUT_MARGIN = 24;
+  // the REF synchronizer puts the timeout 65 to 66 ticks after the last rise
+  localparam int  TIMEOUT_MARGIN = 40;
   localparam int  SAMPLING_CODES = 8;
 
   logic clk = 0, rst_n = 1, start = 0;
@@ -227,6 +228,12 @@ module tb_nyarc_ctrl;
     // total below range
     configure(90.0, 0.5);
     $display("total out of range (90 clocks a period)");
+    convert(result, result_error);
+    check(result_error, $sformatf("error set with code %0d", result));
+
+    // high counter wraps past 32,767 while the total looks in range
+    configure(640.0, 0.85);
+    $display("high counter wraps (640 clocks a period, phase high 85%%)");
     convert(result, result_error);
     check(result_error, $sformatf("error set with code %0d", result));
 
