@@ -30,10 +30,11 @@ xsu su vbp vdda vdda sg13_hv_pmos w=4u l=4u m=5
 xsc ir vbpc su vdda sg13_hv_pmos w=4u l=1u m=5
 
 * enable and dither bits through logic buffers
-* dth0 is set for one period after the third rise, dth1 after the fifth.
+* Each dither setting is held for a whole run, so the periods need no timing of their own.
+.param bit0=0 bit1=0
 ven enr 0 pwl(0 0 20n 0 21n {vdd})
-vd0 d0r 0 pwl(0 0 1.4u 0 1.401u {vdd} 2.4u {vdd} 2.401u 0)
-vd1 d1r 0 pwl(0 0 2.4u 0 2.401u {vdd})
+vd0 d0r 0 {bit0*vdd}
+vd1 d1r 0 {bit1*vdd}
 xenbuf en enr vdd 0 sg13g2_buf_1
 xd0buf dth0 d0r vdd 0 sg13g2_buf_1
 xd1buf dth1 d1r vdd 0 sg13g2_buf_1
@@ -49,23 +50,40 @@ xl1 l1 ref vdd 0 sg13g2_inv_1
 
 .control
 save v(ref) v(half)
-tran 0.1n 3.5u 0 2n
+
+* undithered period and duty
+tran 0.1n 2.2u 0 2n
 meas tran rise2 when v(ref)=v(half) rise=2
 meas tran fall2 when v(ref)=v(half) fall=2
 meas tran rise3 when v(ref)=v(half) rise=3
-meas tran rise4 when v(ref)=v(half) rise=4
-meas tran rise5 when v(ref)=v(half) rise=5
-meas tran rise6 when v(ref)=v(half) rise=6
-meas tran rise7 when v(ref)=v(half) rise=7
 let period_ns = (rise3 - rise2) * 1e9
 let duty = (fall2 - rise2) / (rise3 - rise2)
 let period_clocks = period_ns / 3.90625
-let period_d0_ns = (rise5 - rise4) * 1e9
-let period_d1_ns = (rise7 - rise6) * 1e9
 echo "period_ns = $&period_ns"
 echo "duty = $&duty"
 echo "period_clocks = $&period_clocks"
-echo "period_d0_ns = $&period_d0_ns"
+set undithered = "$&period_ns"
+
+* each dither bit alone
+alterparam bit0=1
+reset
+tran 0.1n 2.2u 0 2n
+meas tran d0rise2 when v(ref)=v(half) rise=2
+meas tran d0rise3 when v(ref)=v(half) rise=3
+let period_d0_ns = (d0rise3 - d0rise2) * 1e9
+set dithered0 = "$&period_d0_ns"
+alterparam bit0=0
+alterparam bit1=1
+reset
+tran 0.1n 2.2u 0 2n
+meas tran d1rise2 when v(ref)=v(half) rise=2
+meas tran d1rise3 when v(ref)=v(half) rise=3
+let period_d1_ns = (d1rise3 - d1rise2) * 1e9
+let step_d0_clocks = ($dithered0 - $undithered) / 3.90625
+let step_d1_clocks = (period_d1_ns - $undithered) / 3.90625
+echo "period_d0_ns = $dithered0"
 echo "period_d1_ns = $&period_d1_ns"
+echo "step_d0_clocks = $&step_d0_clocks"
+echo "step_d1_clocks = $&step_d1_clocks"
 .endc
 .end
