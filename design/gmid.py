@@ -113,6 +113,25 @@ class Table:
         raise ValueError(f"{self.kind}: current density {current_density:g} A/m outside the table")
 
 
+def um(value):
+    """Write a length in microns as the netlists do."""
+    text = f"{value * 1e6:.3f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def grid(value, step):
+    """Round to a drawing grid, never below one step."""
+    return max(step, round(value / step) * step)
+
+
+def report(block, rows):
+    """Print each device's sizes as its netlist line gives them."""
+    print(f"sizing {block} from the gm/ID tables", file=sys.stderr)
+    for name, sizes in rows:
+        print(name, " ".join(f"{key}={value}" for key, value in sizes.items()))
+    return 0
+
+
 def main():
     for kind in DEVICES:
         for length in LENGTHS[kind[:2]]:

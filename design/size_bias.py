@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import Table  # noqa: E402
+from gmid import Table, grid, report, um  # noqa: E402
 
 UNIT = 0.8e-6
 I_R = 4.0e-6
@@ -14,14 +14,6 @@ RSH_RPPD = 260.0
 SEGMENT_WIDTH = 1e-6
 
 
-def um(value):
-    """Write a length in microns as the netlist does."""
-    text = f"{value * 1e6:.3f}".rstrip("0").rstrip(".")
-    return f"{text}u"
-
-
-def grid(value, step):
-    return max(step, round(value / step) * step)
 
 
 def segment_length():
@@ -106,10 +98,7 @@ def devices():
 
 
 def main():
-    print("sizing nyarc_bias from the gm/ID tables", file=sys.stderr)
-    for name, sizes in devices():
-        print(name, " ".join(f"{key}={value}" for key, value in sizes.items()))
-    return 0
+    return report("nyarc_bias", devices())
 
 
 if __name__ == "__main__":

@@ -5,18 +5,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmid import Table  # noqa: E402
+from gmid import Table, report, um  # noqa: E402
 
 UNIT = 0.8e-6
 STEP = 9.5e-9
 FINGER = 0.5e-6
 BITS = 6
 
-
-def um(value):
-    """Write a length in microns as the netlist does."""
-    text = f"{value * 1e6:.3f}".rstrip("0").rstrip(".")
-    return f"{text}u"
 
 
 def devices():
@@ -40,10 +35,7 @@ def devices():
 
 
 def main():
-    print("sizing nyarc_trim from the gm/ID tables", file=sys.stderr)
-    for name, sizes in devices():
-        print(name, " ".join(f"{key}={value}" for key, value in sizes.items()))
-    return 0
+    return report("nyarc_trim", devices())
 
 
 if __name__ == "__main__":

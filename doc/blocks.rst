@@ -9,9 +9,10 @@ open a loop at a port instead of inside a block.
 Bias currents are distributed as gate voltages. A current source is built from
 the unit finger ``sg13_hv_pmos w=4u l=4u`` with its gate on ``vbp`` and its
 source on ``vdda``, which carries I_R/5 = 0.8 uA, and is cascoded by the finger
-``sg13_hv_pmos w=4u l=1u`` with its gate on ``vbpc``. A copy of n units is n such
-fingers (written as separate instances where the copies must match each other),
-each with its own cascode finger.
+``sg13_hv_pmos w=4u l=1u`` with its gate on ``vbpc``. A copy of n units is one
+instance of n fingers (``w`` is n times the finger width, ``ng=n``), with a
+cascode of n fingers. Copies that must mismatch independently, such as A's
+against B's or REF's against both, are separate instances.
 
 Analog rail ``vdda`` is 3.3 V (3.0 to 3.6 V), core rail ``vdd`` is 1.2 V (1.08 to
 1.32 V) and ``vss`` is ground. Logic-level ports are on ``vdd`` unless the table

@@ -25,16 +25,20 @@ Findings on the plan
      - serious
      - Balanced pseudo-random dither on REF's capacitors; typical T_L set
        away from a whole clock count.
-     - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)) and
-       the code with dither on. The logic bench at commensurate periods is
-       not built yet (pending).
+     - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)),
+       the code with dither on, ``exact_code`` and ``count_residue``, but
+       has no figure yet (the whole circuit stops in ngspice, see
+       doc/failures/whole-circuit-timestep.rst). The logic bench at
+       commensurate periods is not built yet (pending).
    * - R2
      - The 256 MHz logic was left out of the 125 uA budget.
      - serious
      - Clock gated outside the window, wait counted in REF's domain, I_P
        switched only for the pulse.
      - The current bench prints ``transistors_ua``, ``logic_ua`` (from the
-       synthesised netlist and a simulated conversion) and ``total_ua``.
+       synthesised netlist and a simulated conversion) and ``total_ua``; it
+       has no figure yet, as the whole circuit stops in ngspice. ``make
+       power`` gives the logic's 79.9 uA.
    * - R3
      - The trim slows one oscillator only, and a large trim takes it out of
        its lock window at full scale.
@@ -59,8 +63,10 @@ Findings on the plan
      - serious
      - Benches costed, mismatch benches against the least span, saved nodes
        limited.
-     - Each bench's CPU time and the whole CI time are recorded in the
-       README's results.
+     - Each block bench's CPU time and the whole CI time are recorded in
+       the README's results. The whole circuit costs about 80 s of CPU a
+       simulated microsecond, about seven times the budget, so no
+       whole-circuit bench completes in CI yet (pending).
    * - R6
      - With vdda up and vdd absent the capacitors charge past the thin-oxide
        rating, and both comparators can hold a latch stopped.
@@ -68,7 +74,7 @@ Findings on the plan
      - vdd-good detector diverts the charge currents and I_P; sg13_hv
        switches; reset-dominant latches.
      - The startup bench ramps vdda first and vdd first, with ``en`` from the
-       logic after ``rst_n``.
+       logic after ``rst_n``; it has no figure yet (pending).
    * - R7
      - Beyond about 53 mV an oscillator slips and the code jumps with valid
        set; a stopped REF hangs the logic.
@@ -174,6 +180,15 @@ ngspice runs of REF at the three corners.
      - Print the exact ratio over the logic's window and the counted code's
        distance from it.
      - The convert bench (``exact_code``, ``count_residue``).
+   * - D5
+     - At fast_hot the osc bench measures the two dither steps at 0.13 and
+       0.86 clock, so both bits together move T_L by 0.99 clock, close to
+       the one-clock case that C1 removed.
+     - serious
+     - Open: the cause (the switched units' floating plates or the switches'
+       leakage at 125 C) is not found yet.
+     - The osc bench prints ``step_d0_clocks`` and ``step_d1_clocks`` at
+       every corner; listed in signoff/pending.
    * - D4
      - Outside the change: the first logic drew 199 uA against its 40 uA
        share.

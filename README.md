@@ -56,7 +56,36 @@ Run the tests, which build everything from source, run pytest, then
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet) and were
+made on the netlists of commit cdfa5b8 by `signoff sim signoff/nyarc.toml
+BENCH --corner C`, one run a bench and corner. The CPU time is that of the
+whole `signoff sim` call.
+
+| Row or figure | Bench | typ | slow_cold | fast_hot | Limit | CPU (s, typ) |
+|---|---|---|---|---|---|---|
+| opamp_stability (phase margin) | loop | 69.4° | 69.1° | 70.3° | at least 60° | 6 |
+| op-amp DC gain, unity gain | loop | 94.0 dB, 446 kHz | 95.3 dB, 507 kHz | 91.6 dB, 364 kHz | | |
+| transconductor_stability (worst of three loops) | gmloop | 68.8° | 69.3° | 68.6° | at least 60° | 12 |
+| transconductor loop gain (least) | gmloop | 63.8 dB | 67.6 dB | 57.4 dB | at least 55 dB | |
+| G, and G R_B (ideal 1.25) | gmdc | 9.96 µS, 1.2479 | 9.14 µS, 1.2473 | 10.84 µS, 1.2471 | | 8 |
+| k_0 = I_A/I_R (ideal 0.85), I_R | gmdc | 0.8522, 3.98 µA | 0.8528, 3.65 µA | 0.8515, 4.33 µA | | |
+| trim step, full scale over step | trimdac | 9.47 nA, 62.94 | 8.50 nA, 62.91 | 10.45 nA, 62.90 | 62.5 to 63.5 | 10 |
+| comparator t_d at 4 mV/ns (stretch) | comparator | 5.37 ns | 7.37 ns | 3.83 ns | at most 7 ns | 21 |
+| REF period, in clocks | osc | 514.3 ns, 131.67 | 568.1 ns, 145.43 | 458.6 ns, 117.40 | | 10 |
+| dither steps dth0, dth1, in clocks | osc | 0.235, 0.464 | 0.267, 0.524 | 0.130, 0.863 | about 1/4 and 1/2 | |
+| one-shot t_p, charge share 0.6 V against 1.0 V | oneshot | 80.9 ns, 0.119% | 88.7 ns, 0.192% | 74.1 ns, 0.109% | share at most 0.2% (stretch) | 14 |
+| logic current, synthesised netlist, one conversion | make power | 79.9 µA | | | share of 40 µA | |
+
+The whole-circuit benches (convert, span, offset, trim, acquire, supply,
+current, startup) exist, but ngspice stops every transient of the whole circuit
+with "timestep too small" within a few microseconds (see
+doc/failures/whole-circuit-timestep.rst), so the rows conversion_typical,
+conversion_corners, span_*, offset_trimmed, trim_range, acquisition,
+supply_sensitivity, supply_current and startup have no figure yet and stand in
+signoff/pending. The model, the logic's bench, reset test and flow, and the
+drawn core are not built yet.
+
+CI_TIMES
 
 ## Layout of the repository
 
