@@ -40,7 +40,7 @@ build/logic/power.txt: build/logic/nyarc_ctrl.v tests/logic/tb_power.sv design/l
 # whole-circuit conversion at -40, 0 and +40 mV, typical corner
 .PHONY: demo test check
 demo: cosim
-	signoff sim signoff/nyarc.toml convert --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
+	signoff sim signoff/nyarc.toml demo --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
 
 # pytest, then every configuration in signoff/, then the open items
 test: all

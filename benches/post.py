@@ -1,5 +1,6 @@
 """Figures of the benches that run the analog core"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -121,7 +122,49 @@ def convert(folder, vdd):
     print(f"count_residue = {abs(code - exact):.3f}")
 
 
-BENCHES = {"convert": convert, "startup": startup, "span": span, "current": current, "acquire": acquire}
+I_P = 7.2e-6
+T_R_OVER_T_L = 0.98
+WINDOW_OVER_T_L = 64
+T_L = 514e-9
+
+
+def window_noise(frequencies, density, window):
+    """rms of a noise averaged over a window, from its one-sided density: the integral of S(f) sinc^2(pi f T)."""
+    if len(frequencies) < 2 or len(frequencies) != len(density):
+        raise measure.MeasureError("the noise spectrum needs two or more points")
+    total = 0.0
+    for index in range(1, len(frequencies)):
+        f0, f1 = frequencies[index - 1], frequencies[index]
+        middle = (f0 + f1) / 2
+        weight = 1.0 if middle * window < 1e-9 else (math.sin(math.pi * middle * window) / (math.pi * middle * window)) ** 2
+        total += (density[index - 1] ** 2 + density[index] ** 2) / 2 * weight * (f1 - f0)
+    return math.sqrt(total)
+
+
+def noise(folder, vdd):
+    """Code noise from the noise of I_A - I_B averaged over the 64-period window."""
+    path = folder / "noise.txt"
+    if not path.exists():
+        raise measure.MeasureError(f"{path}: no noise spectrum")
+    frequencies, density = [], []
+    for number, line in enumerate(path.read_text().split("\n")):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            frequencies.append(float(words[0]))
+            density.append(float(words[1]))
+        except (IndexError, ValueError):
+            raise measure.MeasureError(f"{path}:{number + 1}: not a frequency and a density") from None
+    current = window_noise(frequencies, density, WINDOW_OVER_T_L * T_L)
+    lsb = measure.FULL * T_R_OVER_T_L / I_P * current
+    at = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - 1e5))
+    print(f"density_100k_pa = {density[at] * 1e12:.4f}")
+    print(f"window_current_pa = {current * 1e12:.4f}")
+    print(f"code_rms_lsb = {lsb:.4f}")
+
+
+BENCHES = {"convert": convert, "noise": noise, "startup": startup, "span": span, "current": current, "acquire": acquire}
 
 
 def main(arguments):

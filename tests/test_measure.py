@@ -188,3 +188,37 @@ def test_convert_needs_a_whole_conversion(tmp_path):
     (tmp_path / "run.log").write_text("code = 4096\n")
     with pytest.raises(measure.MeasureError, match="fewer than a conversion"):
         post.convert(tmp_path, VDD)
+
+
+def test_window_noise_of_white_noise():
+    window = 32e-6
+    frequencies = [k * 0.01 / window for k in range(0, 20001)]
+    density = [2e-12] * len(frequencies)
+    expected = 2e-12 / (2 * window) ** 0.5
+    assert post.window_noise(frequencies, density, window) == pytest.approx(expected, rel=0.02)
+    doubled = post.window_noise(frequencies, [4e-12] * len(frequencies), window)
+    assert doubled == pytest.approx(2 * expected, rel=0.02)
+    with pytest.raises(measure.MeasureError, match="two or more"):
+        post.window_noise([1.0], [1e-12], window)
+
+
+def test_noise_figures_and_garbled_spectrum(tmp_path):
+    lines = [f"{f:.6e} {1e-12:.6e}" for f in (10.0 * 10 ** (k / 20) for k in range(141))]
+    (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    printed = []
+    original = post.print if hasattr(post, "print") else print
+    try:
+        post.print = lambda text: printed.append(text)
+        post.noise(tmp_path, VDD)
+    finally:
+        post.print = original
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed}
+    assert figures["density_100k_pa"] == pytest.approx(1.0, rel=1e-3)
+    window = post.WINDOW_OVER_T_L * post.T_L
+    assert figures["window_current_pa"] == pytest.approx(1.0 / (2 * window) ** 0.5, rel=0.05)
+    (tmp_path / "noise.txt").write_text("1e3 x\n")
+    with pytest.raises(measure.MeasureError, match="not a frequency"):
+        post.noise(tmp_path, VDD)
+    (tmp_path / "noise.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="no noise spectrum"):
+        post.noise(tmp_path, VDD)

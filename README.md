@@ -45,7 +45,10 @@ numpy and pytest) and `signoff`, the project's sign-off command. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that every failure is on the list of open items in `signoff/pending`.
 
-Convert -40, 0 and +40 mV at the typical corner with the default circuit:
+Convert -40, 0 and +40 mV at the typical corner with the default circuit
+(each conversion is about 50 us of whole-circuit transient, which takes well
+over an hour of CPU today and stops in ngspice before the end, see the
+results below):
 
     make demo
 
@@ -74,6 +77,7 @@ whole `signoff sim` call.
 | REF period, in clocks | osc | 514.3 ns, 131.67 | 568.1 ns, 145.43 | 458.6 ns, 117.40 | | 10 |
 | dither steps dth0, dth1, in clocks | osc | 0.235, 0.464 | 0.267, 0.524 | 0.130, 0.863 | about 1/4 and 1/2 | |
 | one-shot t_p, charge share 0.6 V against 1.0 V | oneshot | 80.9 ns, 0.119% | 88.7 ns, 0.192% | 74.1 ns, 0.109% | share at most 0.2% (stretch) | 14 |
+| code_noise (stretch), from .noise of I_A - I_B over the window | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB | 5 |
 | logic current, synthesised netlist, one conversion | make power | 79.9 µA | | | share of 40 µA | |
 
 The whole-circuit benches (convert, span, offset, trim, acquire, supply,
@@ -85,7 +89,19 @@ supply_sensitivity, supply_current and startup have no figure yet and stand in
 signoff/pending. The model, the logic's bench, reset test and flow, and the
 drawn core are not built yet.
 
-CI_TIMES
+The code noise is an estimate from .noise of the transconductor and bias (the
+difference of A's and B's charge currents, averaged over the 64-period
+window), not from a transient. The kit's rppd was checked to make thermal
+noise in .noise before this figure was trusted.
+
+The whole of CI (`bash .ci/run` in a fresh clone of commit 2c2cba9, with an
+empty HOME, on 8 cores) took 644 s of wall time, of which `signoff run` took
+about 9.5 minutes and the build and pytest the rest; two unrelated
+simulations ran on the machine at the same time. Each whole-circuit run is
+cut at 3 minutes (convert 9 runs, span 3, acquire 6, current 1, startup 3),
+and the offset, trim and supply samples stop on ngspice's error within their
+first run, so together they take about 70 CPU-minutes. The block benches take
+the CPU times in the table.
 
 ## Layout of the repository
 
@@ -98,3 +114,8 @@ CI_TIMES
 | signoff/ | sign-off configuration, the locked limits' copy and the open items |
 | tests/ | pytest suite, planted faults and test cases |
 | doc/ | datasheet, design review, block notes and design failures |
+
+## References
+
+- E. Chabchoub, "New integrated architectures of sensors interfaces in SOI technology for very high temperature applications", doctoral thesis, section 3.2 (the relaxation injection-locked oscillator, its locking range and phase shift) and section 2.2 (the sensor interface built from injection-locked oscillators).
+- C. Zhang and K. A. A. Makinwa, "Interface Electronics for a CMOS Electrothermal Frequency-Locked-Loop", section II (the frequency-locked loop that holds a phase shift constant).
