@@ -1,8 +1,10 @@
 Logic current over the 40 uA target
 ===================================
 
-The synthesized logic draws 70.1 uA over a conversion at typical, against a
-target of 40 uA. The first cut drew 199 uA. The kit's ``sg13g2_dfrbpq_1``
+The synthesized logic draws 79.9 uA over a conversion at typical (``make
+power``), against a target of 40 uA. The first cut drew 199 uA, the gated
+counting 70.1 uA, and the fixes of the logic's review (a clock-gating cell
+for the prescaler and a synchronized timeout clear) added the rest. The kit's ``sg13g2_dfrbpq_1``
 costs about 0.06 pJ a clock cycle even when its data does not change, which
 is 12.5 uA at 256 MHz. The first cut had a prescaler, four synchronizer flops
 and two counter stages on the full clock, and a prescaler that ran through
@@ -19,8 +21,8 @@ logic waits outside the window.
 The target is still missed. In ``make power`` the high and low counters with
 their gates draw 38.8 uA. Each counted clock costs about 0.2 pJ in a ripple
 counter of these cells, and a window counts about 8,200 clocks, so almost
-nothing is left for the rest. The prescaler that times the wait draws 13.7
-uA. Dropping it would bring the total to an estimated 56 uA, but a REF that stops
+nothing is left for the rest. The prescaler that times the wait draws 17.8
+uA with its gate. Dropping it would bring the total to about 62 uA (an estimate; no such netlist was built), but a REF that stops
 during the wait would then hang the logic. Reaching 40 uA needs a change to
 the plan, such as a larger share of the supply budget for the logic or fewer
 clocks counted in each conversion.
