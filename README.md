@@ -77,13 +77,20 @@ whole `signoff sim` call.
 | REF period, in clocks | osc | 514.3 ns, 131.67 | 568.1 ns, 145.43 | 458.6 ns, 117.40 | | 10 |
 | dither steps dth0, dth1, in clocks | osc | 0.235, 0.464 | 0.267, 0.524 | 0.130, 0.863 | about 1/4 and 1/2 | |
 | one-shot t_p, charge share 0.6 V against 1.0 V | oneshot | 80.9 ns, 0.119% | 88.7 ns, 0.192% | 74.1 ns, 0.109% | share at most 0.2% (stretch) | 14 |
+| phase latch error, either edge first | phase | 0.17 ns | 0.28 ns | 0.14 ns | at most 0.5 ns | 3 |
 | code_noise (stretch), from .noise of I_A - I_B over the window | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB | 5 |
 | logic current, synthesised netlist, one conversion | make power | 79.9 µA | | | share of 40 µA | |
 
 The whole-circuit benches (convert, span, offset, trim, acquire, supply,
 current, startup) exist, but ngspice stops every transient of the whole circuit
-with "timestep too small" within a few microseconds (see
-doc/failures/whole-circuit-timestep.rst), so the rows conversion_typical,
+with "timestep too small" (see doc/failures/whole-circuit-timestep.rst). The
+conversion deck runs longest. Run outside CI at typical on the netlists of
+commit cdfa5b8, its zero-input run stopped at 9.8 us, after REF, A and B had
+locked: the exact phase ratio of each REF period settled within 7 periods of
+`en` and then stayed between 4090 and 4104 codes (dither on) against the
+ideal 4096. Its -40 mV run stopped at 22.8 us with `phase` stuck at 6 codes,
+which found the fault of the first phase latch (doc/failures/phase-b-first.rst,
+mended since). None of these runs reached a code from the logic, so the rows conversion_typical,
 conversion_corners, span_*, offset_trimmed, trim_range, acquisition,
 supply_sensitivity, supply_current and startup have no figure yet and stand in
 signoff/pending. The model, the logic's bench, reset test and flow, and the
