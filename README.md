@@ -60,8 +60,9 @@ Run the tests, which build everything from source, run pytest, then
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet) and were
-made on the netlists of commit cdfa5b8 by `signoff sim signoff/nyarc.toml
-BENCH --corner C`, one run a bench and corner. The CPU time is that of the
+made on the netlists of commit cdfa5b8 (the phase latch's on those of commit
+4068bb6) by `signoff sim signoff/nyarc.toml BENCH --corner C`, one run a
+bench and corner. The CPU time is that of the
 whole `signoff sim` call.
 
 | Row or figure | Bench | typ | slow_cold | fast_hot | Limit | CPU (s, typ) |
