@@ -161,21 +161,22 @@ def test_until_cuts_the_wave():
         measure.until(base, -1.0)
 
 
-def test_convert_exact_code_and_residue(tmp_path):
+def figures_of(capsys, bench, folder):
+    """Run a post bench and read back the 'name = number' lines it prints."""
+    capsys.readouterr()
+    bench(folder, VDD)
+    lines = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_convert_exact_code_and_residue(tmp_path, capsys):
     count = post.WAIT_PERIODS + post.WINDOW_PERIODS + 3
     base = wave(0.3, count=count)
     with (tmp_path / "convert.txt").open("w") as handle:
         for t, r, p in zip(base["time"][::5], base["ref"][::5], base["phase"][::5]):
             handle.write(f"{t:.6e} {r:.6e} {t:.6e} {p:.6e}\n")
     (tmp_path / "run.log").write_text("code = 2.470000e+03\n")
-    lines = []
-    original = print
-    try:
-        post.print = lambda text: lines.append(text)
-        post.convert(tmp_path, VDD)
-    finally:
-        post.print = original
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    figures = figures_of(capsys, post.convert, tmp_path)
     assert figures["exact_code"] == pytest.approx(0.3 * 8192, abs=1.0)
     assert figures["count_residue"] == pytest.approx(2470 - 0.3 * 8192, abs=1.0)
 
@@ -202,17 +203,10 @@ def test_window_noise_of_white_noise():
         post.window_noise([1.0], [1e-12], window)
 
 
-def test_noise_figures_and_garbled_spectrum(tmp_path):
+def test_noise_figures_and_garbled_spectrum(tmp_path, capsys):
     lines = [f"{f:.6e} {1e-12:.6e}" for f in (10.0 * 10 ** (k / 20) for k in range(141))]
     (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
-    printed = []
-    original = post.print if hasattr(post, "print") else print
-    try:
-        post.print = lambda text: printed.append(text)
-        post.noise(tmp_path, VDD)
-    finally:
-        post.print = original
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed}
+    figures = figures_of(capsys, post.noise, tmp_path)
     assert figures["density_100k_pa"] == pytest.approx(1.0, rel=1e-3)
     window = post.WINDOW_OVER_T_L * post.T_L
     assert figures["window_current_pa"] == pytest.approx(1.0 / (2 * window) ** 0.5, rel=0.05)
