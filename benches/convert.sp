@@ -48,8 +48,8 @@ meas tran b10 find v(code10) at=$&tread
 meas tran b11 find v(code11) at=$&tread
 meas tran b12 find v(code12) at=$&tread
 meas tran err find v(error) at=$&tread
-meas tran tref0 when v(ref)=$&half rise=34
-meas tran tref1 when v(ref)=$&half rise=98
+meas tran tref0 when v(ref)=$&half rise=2
+meas tran tref1 when v(ref)=$&half rise=66
 let code = (b0 > vdd/2)*1 + (b1 > vdd/2)*2 + (b2 > vdd/2)*4 + (b3 > vdd/2)*8 + (b4 > vdd/2)*16 + (b5 > vdd/2)*32 + (b6 > vdd/2)*64 + (b7 > vdd/2)*128 + (b8 > vdd/2)*256 + (b9 > vdd/2)*512 + (b10 > vdd/2)*1024 + (b11 > vdd/2)*2048 + (b12 > vdd/2)*4096
 let ideal = 4096 + v(pvin)[0] * 1770 / 0.08
 let code_error = abs(code - ideal) + 100000 * (err > vdd/2)

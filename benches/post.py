@@ -110,9 +110,9 @@ def convert(folder, vdd):
     """Exact time ratio of phase over the logic's window, and how far the counted code lies from it."""
     wave = measure.read_wrdata(folder / "convert.txt", ["ref", "phase"])
     rises = measure.crossings(wave["time"], wave["ref"], vdd / 2)
-    if len(rises) < WAIT_PERIODS + WINDOW_PERIODS + 1:
+    if len(rises) < WAIT_PERIODS + WINDOW_PERIODS:
         raise measure.MeasureError(f"REF rose {len(rises)} times, fewer than a conversion needs")
-    start, end = rises[WAIT_PERIODS], rises[WAIT_PERIODS + WINDOW_PERIODS]
+    start, end = rises[WAIT_PERIODS - 1], rises[WAIT_PERIODS + WINDOW_PERIODS - 1]
     edges_up = measure.crossings(wave["time"], wave["phase"], vdd / 2)
     edges_down = measure.crossings(wave["time"], wave["phase"], vdd / 2, rising=False)
     high = measure.high_time(edges_up, edges_down, start, end, measure.level_at(wave["time"], wave["phase"], start) > vdd / 2)

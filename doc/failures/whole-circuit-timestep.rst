@@ -6,7 +6,8 @@ one-shot, REF, A, B and the phase latch) stops with ngspice's "timestep too
 small" between 0.4 and 3.7 us, always within a few nanoseconds of one of REF's
 comparator crossings. The conversion deck with the logic in cosimulation runs
 further: its runs at zero input and at -40 mV stopped in the same way at 9.8
-and 22.8 us, after 19 and 54 minutes of CPU. ngspice names a node driven through a resistor into a
+and 22.8 us, after 19 and 54 minutes of CPU, while its +40 mV run completed
+(50 us, about 100 minutes of CPU). ngspice names a node driven through a resistor into a
 gate (``inp``, ``vref``, ``trim6``), whichever the run happens to blame, and
 the step collapses from about 1 ns to 2.5e-21 s without Newton converging.
 Each block alone, and the three oscillators with the bias and the

@@ -91,7 +91,12 @@ locked: the exact phase ratio of each REF period settled within 7 periods of
 `en` and then stayed between 4090 and 4104 codes (dither on) against the
 ideal 4096. Its -40 mV run stopped at 22.8 us with `phase` stuck at 6 codes,
 which found the fault of the first phase latch (doc/failures/phase-b-first.rst,
-mended since). None of these runs reached a code from the logic, so the rows conversion_typical,
+mended since). Its +40 mV run completed after about 100 minutes of CPU:
+the logic gave code 4954 with `error` low, against the ideal 4981 (a code
+error of 27 codes, where conversion_typical allows 89), and the exact phase
+ratio over the logic's window was 4951.5, so counting with dither added 2.5
+codes. REF's period was 517.8 ns (132.57 clocks). That one run is no sign-off
+figure, so the rows conversion_typical,
 conversion_corners, span_*, offset_trimmed, trim_range, acquisition,
 supply_sensitivity, supply_current and startup have no figure yet and stand in
 signoff/pending. The model, the logic's bench, reset test and flow, and the
