@@ -15,11 +15,11 @@ xrb2 rb2 rb3 vss rppd w=1u l=48u b=1
 xrb3 rb3 rb4 vss rppd w=1u l=48u b=1
 xrb4 rb4 vss vss rppd w=1u l=48u b=1
 
-* V_T copy, 5 units
-xut ut vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
-xct vt vbpc ut vdda sg13_hv_pmos w=20u l=1u ng=5
+* V_T copy, 2 units
+xut ut vbp vdda vdda sg13_hv_pmos w=8u l=4u ng=2
+xct vt vbpc ut vdda sg13_hv_pmos w=8u l=1u ng=2
 
-* R_T, 10 segments
+* R_T, 25 segments
 xrt0 vt rt1 vss rppd w=1u l=48u b=1
 xrt1 rt1 rt2 vss rppd w=1u l=48u b=1
 xrt2 rt2 rt3 vss rppd w=1u l=48u b=1
@@ -29,7 +29,22 @@ xrt5 rt5 rt6 vss rppd w=1u l=48u b=1
 xrt6 rt6 rt7 vss rppd w=1u l=48u b=1
 xrt7 rt7 rt8 vss rppd w=1u l=48u b=1
 xrt8 rt8 rt9 vss rppd w=1u l=48u b=1
-xrt9 rt9 vss vss rppd w=1u l=48u b=1
+xrt9 rt9 rt10 vss rppd w=1u l=48u b=1
+xrt10 rt10 rt11 vss rppd w=1u l=48u b=1
+xrt11 rt11 rt12 vss rppd w=1u l=48u b=1
+xrt12 rt12 rt13 vss rppd w=1u l=48u b=1
+xrt13 rt13 rt14 vss rppd w=1u l=48u b=1
+xrt14 rt14 rt15 vss rppd w=1u l=48u b=1
+xrt15 rt15 rt16 vss rppd w=1u l=48u b=1
+xrt16 rt16 rt17 vss rppd w=1u l=48u b=1
+xrt17 rt17 rt18 vss rppd w=1u l=48u b=1
+xrt18 rt18 rt19 vss rppd w=1u l=48u b=1
+xrt19 rt19 rt20 vss rppd w=1u l=48u b=1
+xrt20 rt20 rt21 vss rppd w=1u l=48u b=1
+xrt21 rt21 rt22 vss rppd w=1u l=48u b=1
+xrt22 rt22 rt23 vss rppd w=1u l=48u b=1
+xrt23 rt23 rt24 vss rppd w=1u l=48u b=1
+xrt24 rt24 vss vss rppd w=1u l=48u b=1
 
 * V_T decoupling
 ; two 1.8 pF units hold the comparator kicks to about 1 mV
@@ -85,14 +100,46 @@ xsp2 st2 vss st1 vdda sg13_hv_pmos w=0.5u l=50u
 xsp3 st vss st2 vdda sg13_hv_pmos w=0.5u l=50u
 xsn st vbn vss vss sg13_hv_nmos w=2u l=1u
 xsk lo st vss vss sg13_hv_nmos w=1u l=1u
+; pull the cascode line down too, so that vr answers vbp from the start
+xskc vbpc st vss vss sg13_hv_nmos w=1u l=1u
+
+* slew aid
+; While vdda ramps, a copy of the Miller capacitor feeds this mirror, which
+; draws from n1 the charge that the Miller capacitor puts there as lo follows
+; vdda. Without it n1 rises, the second stage holds vbp down and every unit
+; overshoots. The mirror carries no current once vdda is steady.
+xcs vdda sx cap_cmim w=32u l=32u
+xsd sx sx vss vss sg13_hv_nmos w=2u l=1u
+xsm n1 sx vss vss sg13_hv_nmos w=2u l=1u
+
+* overshoot clamp
+; above about 0.8 V on vr at fast_hot (1.2 V at slow_cold) the sense device
+; beats its long load and the PMOS pulls lo to vdda. The load draws current only
+; while the clamp acts.
+xsan sg vr vss vss sg13_hv_nmos w=1u l=2u
+xsap sg vss vdda vdda sg13_hv_pmos w=0.5u l=10u
+xsa lo sg vdda vdda sg13_hv_pmos w=2u l=0.45u
 
 * vdd-good detector
-; a quarter-unit load against a long NMOS trips near 0.87 V at typ and 0.93 V
-; at slow_cold
+; a quarter-unit load against two long NMOS in series, one on vdd and one on
+; the vdda sense, so vddok waits for both rails
 xdu dd_u vbp vdda vdda sg13_hv_pmos w=1u l=4u
-xdn dd_u vdd vss vss sg13_hv_nmos w=0.5u l=8u
+xdn dd_u vdd dd_m vss sg13_hv_nmos w=0.5u l=8u
+xdv dd_m vs vss vss sg13_hv_nmos w=1u l=2u
 xip vddok dd_u vdda vdda sg13_hv_pmos w=1u l=0.45u
 xin vddok dd_u vss vss sg13_hv_nmos w=1u l=0.45u
+
+* vdda sense
+; two PMOS diodes on a 0.1 uA sink put vs about 1.6 V under vdda, so xdv
+; conducts only once vdda passes about 2.4 V
+xvs0 vs1 vs1 vdda vdda sg13_hv_pmos w=1u l=2u
+xvs1 vs vs vs1 vdda sg13_hv_pmos w=1u l=2u
+xvsn vs vdd vss vss sg13_hv_nmos w=0.5u l=50u
+
+* vbp rides vdda
+; the ramp of vdda pulls vbp up through this capacitor faster than the second
+; stage's 1.6 uA can, so the units stay near their current while vdda rises
+xcr vbp vdda cap_cmim w=37u l=37u
 
 * wire loads
 xwbp vbp vss cparasitic c=50f

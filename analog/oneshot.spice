@@ -26,53 +26,89 @@ xinvp outb out vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 .ends nyarc_oneshot_comparator
 
 
-* One channel
-* The sources are switched between each unit bank and its cascodes. The injected node then
-* sees only the cascode drains, which stay joined to C1, and the charge of the switched node
-* passes through the cascodes whatever C1's voltage. Between pulses a weak NMOS holds each
-* switched node at vdd, below the cascode gates, so the node never floats towards C1 and every
-* pulse starts from the same charge.
-.subckt nyarc_oneshot_channel vdda vdd vss vbp vbpc vt en vddok clk cu inj
-
-* pulse flip-flop, cleared at the crossing
-xflop pulse pulseb clk vdd clear vdd vss sg13g2_dfrbp_1
-xclear clear cmpb en vdd vss sg13g2_and2_1
-
-* drive shifted up to vdda, held idle while vddok is low
-xlsn0 gate pulse gatedn vss sg13_hv_nmos w=1u l=0.45u
-xlsok gatedn vddok vss vss sg13_hv_nmos w=1u l=0.45u
-xlsn1 gateb pulseb vss vss sg13_hv_nmos w=1u l=0.45u
-xlsp0 gate gateb vdda vdda sg13_hv_pmos w=0.3u l=1u
-xlsp1 gateb gate vdda vdda sg13_hv_pmos w=0.3u l=1u
-xlsoff gate vddok vdda vdda sg13_hv_pmos w=0.3u l=0.45u
-
-* timing current, 5 units
-xut ut vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
-xst uts gate ut vdda sg13_hv_pmos w=1u l=0.45u
-xct cu vbpc uts vdda sg13_hv_pmos w=20u l=1u ng=5
-; hold at vdd between pulses, weak for the overlap with xst
-xkt uts gate vdd vss sg13_hv_nmos w=0.3u l=0.45u
-
-* timing reset and comparator
-xrst cu gate vss vss sg13_hv_nmos w=1u l=0.45u
-xcmp vdda vdd vss vbp cu vt cmpb nyarc_oneshot_comparator
-
-* I_P, 9 units
-xup up vbp vdda vdda sg13_hv_pmos w=36u l=4u ng=9
-xsp ups gate up vdda sg13_hv_pmos w=2u l=0.45u
-xcp inj vbpc ups vdda sg13_hv_pmos w=36u l=1u ng=9
-; weak, so the overlap with xsp at the pulse edges draws little from up
-xkp ups gate vdd vss sg13_hv_nmos w=0.3u l=0.45u
-
-* wire load of the injected node
-xwinj inj vss cparasitic c=2f
-.ends nyarc_oneshot_channel
-
-
+* A pulse runs from each ref edge until cua crosses vt, as ref against done, a copy of ref
+* taken while the comparator is tripped. A's pulses lie in ref's high half and B's in its low
+* half, so both channels share the banks, the timing unit and the comparator.
 .subckt nyarc_oneshot vdda vdd vss vbp vbpc vt en vddok ref cua cub inja injb
 
-* A fires on ref's rise, B on its fall
-xrefb refb ref vdd vss sg13g2_inv_1
-xa vdda vdd vss vbp vbpc vt en vddok ref cua inja nyarc_oneshot_channel
-xb vdda vdd vss vbp vbpc vt en vddok refb cub injb nyarc_oneshot_channel
+* I_P bank, 9 units
+xup ipu vbp vdda vdda sg13_hv_pmos w=36u l=4u ng=9
+xcp ip vbpc ipu vdda sg13_hv_pmos w=36u l=1u ng=9
+
+* I_P steering into A, B or the dump
+; source-coupled and saturated, so ip sits near 1.5 V whichever branch is on and shares no
+; charge that depends on C1's voltage
+xsa inja gatea ip vdda sg13_hv_pmos w=2u l=0.45u
+xsb injb gateb ip vdda sg13_hv_pmos w=2u l=0.45u
+xsd vss pulse ip vdda sg13_hv_pmos w=2u l=0.45u
+
+* timing bank, 5 units, always into C_u
+xut tu vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=5
+xct cua vbpc tu vdda sg13_hv_pmos w=20u l=1u ng=5
+
+* C_u reset, which is also the timing bank's dump
+xrst cua pulseb vss vss sg13_lv_nmos w=1u l=0.13u
+xcmp vdda vdd vss vbp cua vt cmpb nyarc_oneshot_comparator
+
+* spare timing unit
+xspare cub vdda vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* banks to vss while vdd is absent
+xokp okb vddok vdda vdda sg13_hv_pmos w=0.5u l=0.45u
+xokn okb vddok vss vss sg13_hv_nmos w=0.5u l=0.45u
+xoffp ip okb vss vss sg13_hv_nmos w=1u l=0.45u
+xofft cua okb vss vss sg13_hv_nmos w=1u l=0.45u
+
+* ref complement
+xrefbn refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrefbp refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* latch enable, high while the comparator is tripped or en is low
+xenn0 open cmpb mid vss sg13_lv_nmos w=0.5u l=0.13u
+xenn1 mid en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xenp0 open cmpb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xenp1 open en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xopenbn openb open vss vss sg13_lv_nmos w=0.5u l=0.13u
+xopenbp openb open vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* done latch, follows ref while open
+xdin0 done refb din vss sg13_lv_nmos w=0.5u l=0.13u
+xdin1 din open vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdip0 done refb dip vdd sg13_lv_pmos w=1u l=0.13u
+xdip1 dip openb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdonebn doneb done vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdonebp doneb done vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdkn0 done doneb dkn vss sg13_lv_nmos w=0.3u l=0.13u
+xdkn1 dkn openb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdkp0 done doneb dkp vdd sg13_lv_pmos w=0.5u l=0.13u
+xdkp1 dkp open vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* pulse = ref xor done
+; pulse follows refb while done is low and ref while it is high, so it rises only after the
+; other channel's select has fallen and the channel gates see no race
+xpn0 pulse ref pna vss sg13_lv_nmos w=0.5u l=0.13u
+xpn1 pna done vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpn2 pulse refb pnb vss sg13_lv_nmos w=0.5u l=0.13u
+xpn3 pnb doneb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpp0 pp ref vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpp1 pp done vdd vdd sg13_lv_pmos w=1u l=0.13u
+xpp2 pulse refb pp vdd sg13_lv_pmos w=1u l=0.13u
+xpp3 pulse doneb pp vdd sg13_lv_pmos w=1u l=0.13u
+xpulsebn pulseb pulse vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpulsebp pulseb pulse vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* channel gates, one gate after the dump
+xgan0 gatea pulse gan vss sg13_lv_nmos w=0.5u l=0.13u
+xgan1 gan ref vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgap0 gatea pulse vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xgap1 gatea ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xgbn0 gateb pulse gbn vss sg13_lv_nmos w=0.5u l=0.13u
+xgbn1 gbn refb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xgbp0 gateb pulse vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xgbp1 gateb refb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* wire loads
+xwip ip vss cparasitic c=5f
+xwcu cua vss cparasitic c=2f
+xwpulse pulse vss cparasitic c=1f
 .ends nyarc_oneshot

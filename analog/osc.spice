@@ -1,76 +1,104 @@
 * NYARC relaxation oscillator
 
-* Capacitor-node comparator, output on vdd
-* The output is a current comparison on the 1.2 V rail, which is the down-shift. outb falls when inp
-* rises through vt.
-.subckt nyarc_osc_comparator vdda vdd vss vbp inp vt outb
+* Capacitor-node comparator
+* outb falls when inp rises through vt. The pair's inp side is compared against a static sink of
+* half the tail at out, so no signal mirror sets the trip point. Before the crossing the excess
+* current leaves out through the follower, which the gain inverter holds just on.
+.subckt nyarc_osc_comparator vdda vdd vss vbp vbn inp vt outb
 
-* tail, two unit fingers
-xtail tail vbp vdda vdda sg13_hv_pmos w=8u l=4u ng=2
+* tail
+xtail tail vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=3
 
-* input pair
-xpair0 d0 inp tail vdda sg13_hv_pmos w=2.5u l=0.45u
-xpair1 d1 vt tail vdda sg13_hv_pmos w=2.5u l=0.45u
+* input pair, wells on the tail
+; area for the trip point's spread and gm/ID near 20 for speed. The drain goes straight to out:
+; a cascode there starves the pair while C1 is low, and the tail then stops following C1, which
+; adds the whole gate to C1.
+xpair0 out inp tail tail sg13_hv_pmos w=30u l=1u ng=6
+xpair1 vss vt tail tail sg13_hv_pmos w=30u l=1u ng=6
 
-* diode loads
-xload0 d0 d0 vss vss sg13_lv_nmos w=0.3u l=1u
-xload1 d1 d1 vss vss sg13_lv_nmos w=0.3u l=1u
-; a sixteenth of a unit keeps the idle side's diode and mirror from floating
-xbleed0 d0 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
-xbleed1 d1 vbp vdda vdda sg13_hv_pmos w=0.5u l=8u
+* half-tail sink
+; long and in strong inversion, because its current error counts twice at the trip point
+xsink out vbn vss vss sg13_lv_nmos w=3u l=20u ng=3
 
-* mirrors onto vdd, gain 2 for speed
-; 1 um lengths hold the early trip from unequal drain voltages to a few mV at 125 C
-xsink0 out d0 vss vss sg13_lv_nmos w=0.6u l=1u
-xsink1 up d1 vss vss sg13_lv_nmos w=0.6u l=1u
-xup0 up up vdd vdd sg13_lv_pmos w=0.7u l=1u
-xup1 out up vdd vdd sg13_lv_pmos w=0.7u l=1u
+* excess path and gain
+; the well on out lowers the follower's threshold, which keeps amp inside its gain region
+xfol vss amp out out sg13_lv_pmos w=1u l=0.13u
+xampn amp out vss vss sg13_lv_nmos w=0.15u l=0.5u
+xampp amp out vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 
-* skewed inverter
-; a strong pull-down trips near 0.35 V, so the rising output needs half a swing
-xinvn outb out vss vss sg13_lv_nmos w=0.6u l=0.13u
-xinvp outb out vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+* output inverter
+xinvn outb amp vss vss sg13_lv_nmos w=0.6u l=0.13u
+xinvp outb amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* wire loads
+xwtail tail vss cparasitic c=2f
+xwout out vss cparasitic c=2f
+xwamp amp vss cparasitic c=2f
+xwoutb outb vss cparasitic c=2f
 .ends nyarc_osc_comparator
 
 
-.subckt nyarc_osc vdda vdd vss vbp vbpc vt en ich c1 c2 dth0 dth1 dc1_0 dc1_1 dc2_0 dc2_1 out
+* Sink bias for an oscillator's two comparators, two units
+.subckt nyarc_osc_sinkbias vdda vss vbp vbpc vbn
+; two units, because the error of this current moves the trip point of both comparators
+xnu nu vbp vdda vdda sg13_hv_pmos w=8u l=4u ng=2
+xnc vbn vbpc nu vdda sg13_hv_pmos w=8u l=1u ng=2
+xnd vbn vbn vss vss sg13_lv_nmos w=4u l=20u ng=4
+xwvbn vbn vss cparasitic c=2f
+.ends nyarc_osc_sinkbias
 
-* comparators
-xcmp1 vdda vdd vss vbp c1 vt s1b nyarc_osc_comparator
-xcmp2 vdda vdd vss vbp c2 vt s2b nyarc_osc_comparator
+
+.subckt nyarc_osc vdda vdd vss vbp vbpc vt en ich c1 c2 out
+
+* comparators and their sink bias
+xbias vdda vss vbp vbpc vbn nyarc_osc_sinkbias
+xcmp1 vdda vdd vss vbp vbn c1 vt s1b nyarc_osc_comparator
+xcmp2 vdda vdd vss vbp vbn c2 vt s2b nyarc_osc_comparator
 
 * reset-dominant latch
-xres r s2b en vdd vss sg13g2_nand2_1
-xlatch q s1b qb r vdd vss sg13g2_a21oi_1
-xlatchb qb q vdd vss sg13g2_inv_1
-xout out qb vdd vss sg13g2_inv_2
+* set is high while C1 is held and ich goes to C2, reset the other way round. en low forces the
+* reset state and holds C1 as well.
+xsetn0 set s1b sn vss sg13_lv_nmos w=0.5u l=0.13u
+xsetn1 sn reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsetp0 set s1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xsetp1 set reset vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xresn0 reset s2b rn1 vss sg13_lv_nmos w=0.5u l=0.13u
+xresn1 rn1 set rn2 vss sg13_lv_nmos w=0.5u l=0.13u
+xresn2 rn2 en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xresp0 reset s2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xresp1 reset set vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xresp2 reset en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* reset drives
-xrst1 rst1 qb en vdd vss sg13g2_nand2_1
+* C1 hold, set or en low
+xholdn0 hold reset hn vss sg13_lv_nmos w=0.5u l=0.13u
+xholdn1 hn en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xholdp0 hold reset vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xholdp1 hold en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* output driver
+xoutn out reset vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoutp out reset vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * reset switches
-xsw1 c1 rst1 vss vss sg13_hv_nmos w=2u l=0.45u
-xsw2 c2 qb vss vss sg13_hv_nmos w=2u l=0.45u
+; 0.5 um lengths keep the off leakage at 125 C far below the charge current
+xrst1 c1 hold vss vss sg13_lv_nmos w=1u l=0.5u
+xrst2 c2 reset vss vss sg13_lv_nmos w=1u l=0.5u
 
-* steering drive, shifted up to vdda
-xlsn0 hq qb vss vss sg13_hv_nmos w=1u l=0.45u
-xlsn1 hqb q vss vss sg13_hv_nmos w=1u l=0.45u
-xlsp0 hq hqb vdda vdda sg13_hv_pmos w=0.3u l=1u
-xlsp1 hqb hq vdda vdda sg13_hv_pmos w=0.3u l=1u
-
-* steering switches
-xst1 c1 hqb ich vss sg13_hv_nmos w=1u l=0.45u
-xst2 c2 hq ich vss sg13_hv_nmos w=1u l=0.45u
-
-* dither switches
-xdt0 dc1_0 dth0 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xdt1 dc1_1 dth1 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xdt2 dc2_0 dth0 vss vss sg13_hv_nmos w=0.5u l=0.45u
-xdt3 dc2_1 dth1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+* steering, make-before-break
+; the latch output that rises first turns on the NMOS of the capacitor at 0 V, so ich always
+; has a path and stays within 0 to 1.2 V
+xst1n c1 reset ich vss sg13_lv_nmos w=0.5u l=0.5u
+xst1p c1 set ich vdd sg13_lv_pmos w=1u l=0.5u
+xst2n c2 set ich vss sg13_lv_nmos w=0.5u l=0.5u
+xst2p c2 reset ich vdd sg13_lv_pmos w=1u l=0.5u
 
 * wire loads
 xwc1 c1 vss cparasitic c=15f
 xwc2 c2 vss cparasitic c=15f
 xwich ich vss cparasitic c=5f
+xwset set vss cparasitic c=2f
+xwreset reset vss cparasitic c=2f
+xwhold hold vss cparasitic c=2f
 xwout out vss cparasitic c=5f
 .ends nyarc_osc
+

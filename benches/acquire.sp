@@ -15,11 +15,14 @@ rstart starts start 1k
 * logic drives en; dither held off so that each period's code is steady
 xlogic vdd 0 rst_n start ref phase out_a out_b en ldth0 ldth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
-xd0 dth0 vdd 0 sg13g2_tielo
-xd1 dth1 vdd 0 sg13g2_tielo
+xd0 dth0 vddb 0 sg13g2_tielo
+xd1 dth1 vddb 0 sg13g2_tielo
 
 .control
 save v(ref) v(phase) v(out_a) v(out_b) v(en)
 tran 0.1n 22u 0 2n
+let simulated_us = time[length(time) - 1] * 1e6
+print simulated_us
+rusage time
 wrdata acquire.txt v(ref) v(phase) v(out_a) v(out_b) v(en)
 .endc

@@ -1,33 +1,25 @@
 NYARC comparator delay against ramp slope
 
-* The bias block is not used yet: a diode-connected unit finger fed 0.8 uA makes vbp, a cascode
-* finger stacked on it makes vbpc, and vt comes from a 1.0 V source through a kit resistor. The
-* charge currents come from cascoded unit fingers.
-
 .include $ROOT/benches/bridge.inc
 
-* supplies and bridge
+* supplies, bridge and reference
 vvdda vdda 0 {vdda}
 vvdd vdd 0 {vdd}
 xbridge inp inn 0 bench_bridge vcm={vcm} vin=0
+xvref vref 0 bench_vref
 
 * half-rail reference for the output edge
 rhalf0 vdd half 1meg
 rhalf1 half 0 1meg
 
-* bias fixture
-ibias vbpc 0 0.8u
-xbiasu vbp vbp vdda vdda sg13_hv_pmos w=4u l=4u
-xbiasc vbpc vbpc vbp vdda sg13_hv_pmos w=4u l=1u
+* bias with its op-amp loop closed
+xbias vdda vdd 0 vref vbp vbp vbpc vt vddok nyarc_bias
 xwbp vbp 0 cparasitic c=40f
 xwbpc vbpc 0 cparasitic c=40f
-vtsrc vts 0 1.0
-xrt vts vt 0 rppd w=1u l=10u
-xcvt vt 0 cap_cmim w=35u l=35u
+xwvt vt 0 cparasitic c=40f
 
-* enable through a logic buffer
-ven enr 0 pwl(0 0 20n 0 21n {vdd})
-xenbuf en enr vdd 0 sg13g2_buf_1
+* enable as the logic drives it
+xen en vdd 0 bench_en ton=20n
 
 * timing capacitors, 3 units each
 .subckt bench_caps c1 c2 vss
@@ -50,10 +42,10 @@ xsu11 su11 vbp vdda vdda sg13_hv_pmos w=4u l=4u m=14
 xsc11 ich11 vbpc su11 vdda sg13_hv_pmos w=4u l=1u m=14
 
 * oscillators
-xo2 vdda vdd 0 vbp vbpc vt en ich2 c1_2 c2_2 0 0 0 0 0 0 out2 nyarc_osc
-xo4 vdda vdd 0 vbp vbpc vt en ich4 c1_4 c2_4 0 0 0 0 0 0 out4 nyarc_osc
-xo7 vdda vdd 0 vbp vbpc vt en ich7 c1_7 c2_7 0 0 0 0 0 0 out7 nyarc_osc
-xo11 vdda vdd 0 vbp vbpc vt en ich11 c1_11 c2_11 0 0 0 0 0 0 out11 nyarc_osc
+xo2 vdda vdd 0 vbp vbpc vt en ich2 c1_2 c2_2 out2 nyarc_osc
+xo4 vdda vdd 0 vbp vbpc vt en ich4 c1_4 c2_4 out4 nyarc_osc
+xo7 vdda vdd 0 vbp vbpc vt en ich7 c1_7 c2_7 out7 nyarc_osc
+xo11 vdda vdd 0 vbp vbpc vt en ich11 c1_11 c2_11 out11 nyarc_osc
 xk2 c1_2 c2_2 0 bench_caps
 xk4 c1_4 c2_4 0 bench_caps
 xk7 c1_7 c2_7 0 bench_caps

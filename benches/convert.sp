@@ -6,10 +6,10 @@ NYARC whole-circuit conversion
 .param vin=0 tsign=0 tsteps=0 tlater=0 tswitch=1
 .include analog.inc
 
-* host: reset, then one start pulse
+* host: reset, then start held high through the conversion
 vrst rsts 0 pwl(0 0 200n 0 201n {vdd})
 rrst rsts rst_n 1k
-vstart starts 0 pwl(0 0 400n 0 401n {vdd} 1.4u {vdd} 1.401u 0)
+vstart starts 0 pwl(0 0 400n 0 401n {vdd})
 rstart starts start 1k
 
 * parameter probes for the control block
@@ -31,6 +31,9 @@ let tread = tvalid + 30n
 delete all
 stop when time > $&tread
 resume
+let simulated_us = time[length(time) - 1] * 1e6
+print simulated_us
+rusage time
 let tread = tvalid + 20n
 let vdd = v(pvdd)[0]
 let half = vdd / 2

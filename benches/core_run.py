@@ -1,8 +1,9 @@
-"""Runs of the analog core for the trim and supply benches"""
+"""Runs of the analog core from its lock point"""
 
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -13,13 +14,54 @@ SIGNALS = ["ref", "phase", "out_a", "out_b"]
 MID = 4096
 LEAST_SPAN = 1593
 MAX_STEPS = 63
-RUN_US = 12
-SETTLE_US = 5.5
-PERIODS = 6
+PERIOD_BOUND_US = 0.6
+SETTLE_PERIODS = 5
+PERIODS = 5
+RUN_US = PERIOD_BOUND_US * (SETTLE_PERIODS + PERIODS)
+V_T = 1.0
+
+
+K_0 = 0.85
+K_P = 1.8
+HALF_UNITS = 3
+PERIOD_UNITS = 2 * HALF_UNITS
+DETUNE_PER_VOLT = 0.1 / 0.04
+TRIM_SHARE = 9.5e-9 / 4.0e-6
+REF_START = 0.5
 
 
 class RunError(Exception):
     pass
+
+
+def oscillator_state(crossing, current, lag, now=0.0):
+    """Which capacitor an injected oscillator charges at `now`, and its voltage over V_T.
+
+    Times are in units of t_p = C_u V_T / I_R and currents in units of I_R, so C1 = C2 = 3 and a
+    REF period is 6. C1 crosses at `crossing`, `lag` after its pulse started."""
+    c1_ramp = (HALF_UNITS - K_P * lag) / current
+    c2_ramp = HALF_UNITS / current
+    since = (now - (crossing - c1_ramp)) % (c1_ramp + c2_ramp)
+    if since < c1_ramp:
+        return "c1", current * since / HALF_UNITS
+    return "c2", current * (since - c1_ramp) / HALF_UNITS
+
+
+def lock_point(vin=0.0, sign=0, steps=0):
+    """Capacitor states of REF, A and B at the start of a run, at the lock point that the charge balance gives.
+
+    REF starts halfway up its C1 ramp, so that A's pulse starts 1.5 t_p later and B's pulse has ended.
+    A lags its pulse by T_R (1 - I_A/I_R) I_R/I_P, and B likewise half a period later."""
+    detune = DETUNE_PER_VOLT * vin
+    trim = TRIM_SHARE * steps
+    currents = {"a": K_0 + detune - (trim if sign == 0 else 0.0), "b": K_0 - detune - (trim if sign == 1 else 0.0)}
+    ref_crossing = HALF_UNITS * (1 - REF_START)
+    pulses = {"a": ref_crossing, "b": ref_crossing - HALF_UNITS}
+    states = {"ref": ("c1", REF_START)}
+    for name, current in currents.items():
+        lag = min(0.95, max(0.05, PERIOD_UNITS * (1 - current) / K_P))
+        states[name] = oscillator_state(pulses[name] + lag, current, lag)
+    return states
 
 
 class Corner:
@@ -39,27 +81,55 @@ class Corner:
             raise RunError(f"{missing.args[0]} is not set; run this through signoff") from None
 
 
-def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None):
-    """A deck of the analog core with its bench sources, at the corner unless told otherwise."""
+# capacitor and latch nodes of each oscillator, as flattened by ngspice
+OSCILLATORS = {
+    "ref": ("xdut.xcore.c1r", "xdut.xcore.c2r", "xdut.xcore.xref"),
+    "a": ("xdut.inja", "xdut.xcore.c2a", "xdut.xcore.xa"),
+    "b": ("xdut.injb", "xdut.xcore.c2b", "xdut.xcore.xb"),
+}
+
+
+def initial_conditions(vin, sign, steps, vdd):
+    """.ic lines that start REF, A and B at the lock point, with the one-shot idle between pulses."""
+    lines = []
+    for name, (charging, level) in lock_point(vin, sign, steps).items():
+        c1, c2, latch = OSCILLATORS[name]
+        on_c1 = charging == "c1"
+        lines += [
+            f".ic v({c1})={level * V_T if on_c1 else 0:.4f} v({c2})={0 if on_c1 else level * V_T:.4f}",
+            f".ic v({latch}.set)={0 if on_c1 else vdd} v({latch}.reset)={vdd if on_c1 else 0}",
+        ]
+    lines.append(".ic v(xdut.cua)=0 v(xdut.xos.done)=0")
+    return lines
+
+
+def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None, step_ns=2):
+    """A deck of the analog core started at its lock point, with its bench sources, at the corner unless told otherwise."""
+    vdd = vdd if vdd is not None else corner.vdd
+    run_us = RUN_US * (1 if later is None else 2)
     lines = [
         f"NYARC core run {name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         *(f".include {ROOT / path}" for path in ("benches/bridge.inc", "analog/core.spice", "analog/nyarc.spice")),
-        f".param vin={vin} tsign={sign} tsteps={steps} tlater={steps if later is None else later} tswitch={RUN_US}u",
-        f".param vdd={vdd if vdd is not None else corner.vdd} vdda={vdda if vdda is not None else corner.vdda}",
+        f".param vin={vin} tsign={sign} tsteps={steps} tlater={steps if later is None else later} tswitch={RUN_US:g}u",
+        f".param vdd={vdd} vdda={vdda if vdda is not None else corner.vdda}",
     ]
     if temp is not None:
         lines.append(f".temp {temp}")
     lines += [
         f".include {ROOT / 'benches/analog.inc'}",
         f".include {ROOT / 'benches/loads.inc'}",
-        "xen en vdd 0 bench_en ton=100n",
-        "xd0 dth0 vdd 0 sg13g2_tielo",
-        "xd1 dth1 vdd 0 sg13g2_tielo",
+        "xen en vddb 0 bench_enable",
+        "xd0 dth0 vddb 0 sg13g2_tielo",
+        "xd1 dth1 vddb 0 sg13g2_tielo",
+        *initial_conditions(vin, sign, steps, vdd),
         ".control",
         "save " + " ".join(f"v({signal})" for signal in SIGNALS),
-        f"tran 0.1n {RUN_US + (SETTLE_US if later is not None else 0)}u 0 2n",
+        f"tran 0.1n {run_us:g}u 0 {step_ns}n",
+        "let simulated_us = time[length(time) - 1] * 1e6",
+        "print simulated_us",
+        "rusage time",
         f"wrdata {name}.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
         ".endc",
         ".end",
@@ -67,26 +137,56 @@ def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None
     return "\n".join(lines) + "\n"
 
 
+def failed(text):
+    """Whether an ngspice log shows a stopped or aborted transient."""
+    return "Timestep too small" in text or "simulation(s) aborted" in text
+
+
+def run_ngspice(corner, name, settings):
+    """Write and run one deck, and rerun it once with a 1 ns maximum step if the transient stops."""
+    for step_ns, label in ((2, name), (1, f"{name}_rerun")):
+        path = corner.folder / f"{label}.sp"
+        path.write_text(deck(corner, label, step_ns=step_ns, **settings))
+        print(f"run {label}: {settings}, maximum step {step_ns} ns", flush=True)
+        log = corner.folder / f"{label}.log"
+        with log.open("w") as handle:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if done.returncode == 0 and not failed(text):
+            print(f"  cpu_s_per_us {measure.cpu_rate(text):.1f}", flush=True)
+            return label, step_ns == 1
+        print(f"  ngspice stopped in {label}; see {log}", flush=True)
+    raise RunError(f"ngspice failed in {name} and in its rerun with a 1 ns step")
+
+
+RERUNS = []
+
+
+@dataclass
+class Result:
+    """Figures of one run: the code and lock over its last periods, and over the periods before a trim change."""
+    code: float
+    locked: bool
+    period_ns: float
+    before: float = None
+
+
 def simulate(corner, name, **settings):
-    """Run one deck; returns (code, locked) over the last periods, and with a later trim, the code before it too."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck(corner, name, **settings))
-    print(f"run {name}: {settings}", flush=True)
-    with (corner.folder / f"{name}.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (corner.folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode or "Timestep too small" in text or "simulation(s) aborted" in text:
-        raise RunError(f"ngspice failed in {name}; see {corner.folder / (name + '.log')}")
-    wave = measure.read_wrdata(corner.folder / f"{name}.txt", SIGNALS)
+    """Run one deck and measure its last periods, and those before a later trim change."""
+    label, rerun = run_ngspice(corner, name, settings)
+    if rerun:
+        RERUNS.append(name)
+    wave = measure.read_wrdata(corner.folder / f"{label}.txt", SIGNALS)
     vdd = settings.get("vdd") or corner.vdd
-    code, locked = measure.phase_code(wave, vdd, PERIODS), measure.locked(wave, vdd, PERIODS)
-    print(f"  code {code:.2f}, locked {int(locked)}", flush=True)
-    if settings.get("later") is None:
-        return code, locked
-    before = measure.until(wave, RUN_US * 1e-6)
-    first = measure.phase_code(before, vdd, PERIODS)
-    print(f"  code before the trim change {first:.2f}", flush=True)
-    return first, code, locked and measure.locked(before, vdd, PERIODS)
+    result = Result(measure.phase_code(wave, vdd, PERIODS), measure.locked(wave, vdd, PERIODS),
+                    measure.period(wave, vdd, PERIODS) * 1e9)
+    if settings.get("later") is not None:
+        before = measure.until(wave, RUN_US * 1e-6)
+        result.before = measure.phase_code(before, vdd, PERIODS)
+        result.locked = result.locked and measure.locked(before, vdd, PERIODS)
+        print(f"  code before the trim change {result.before:.2f}", flush=True)
+    print(f"  code {result.code:.2f}, locked {int(result.locked)}, period {result.period_ns:.2f} ns", flush=True)
+    return result
 
 
 def trim_side(code):
@@ -103,8 +203,8 @@ def nearest_steps(code, step):
 
 def untrimmed_and_step(corner):
     """Untrimmed code, then the step from 16 steps on A, in one run at 27 C and nominal rails."""
-    untrimmed, sixteen, _ = simulate(corner, "untrimmed", sign=0, steps=0, later=16, temp=27, vdd=1.2, vdda=3.3)
-    return untrimmed, abs(sixteen - untrimmed) / 16
+    run = simulate(corner, "untrimmed", sign=0, steps=0, later=16, temp=27, vdd=1.2, vdda=3.3)
+    return run.before, abs(run.code - run.before) / 16
 
 
 def trim_at_27(corner):
@@ -124,3 +224,4 @@ def run(main):
         main(Corner())
     except (RunError, measure.MeasureError) as error:
         sys.exit(f"bench failed: {error}")
+    print(f"reruns = {len(RERUNS)}")

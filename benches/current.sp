@@ -7,13 +7,16 @@ NYARC supply current
 .include loads.inc
 
 * enable from the logic's buffer, dither off
-xen en vdd 0 bench_en ton=100n
-xd0 dth0 vdd 0 sg13g2_tielo
-xd1 dth1 vdd 0 sg13g2_tielo
+xen en vddb 0 bench_en ton=100n
+xd0 dth0 vddb 0 sg13g2_tielo
+xd1 dth1 vddb 0 sg13g2_tielo
 
 .control
 save v(ref) i(vvdda) i(vvdd)
 tran 0.1n 11u 0 2n
+let simulated_us = time[length(time) - 1] * 1e6
+print simulated_us
+rusage time
 meas tran t0 when v(ref)=0.6 rise=10
 meas tran t1 when v(ref)=0.6 rise=20
 meas tran qa integ i(vvdda) from=t0 to=t1

@@ -84,14 +84,19 @@ def level_at(time, values, when):
     return values[-1]
 
 
+def high_share(wave, vdd, start, end, name="phase"):
+    """Share of the time from start to end that a logic signal spends high."""
+    half = vdd / 2
+    rises = crossings(wave["time"], wave[name], half)
+    falls = crossings(wave["time"], wave[name], half, rising=False)
+    high = high_time(rises, falls, start, end, level_at(wave["time"], wave[name], start) > half)
+    return high / (end - start)
+
+
 def phase_code(wave, vdd, periods):
     """8192 times phase's high share of the last REF periods, the exact time ratio that counting approximates."""
-    half = vdd / 2
-    start, end = window(crossings(wave["time"], wave["ref"], half), periods)
-    rises = crossings(wave["time"], wave["phase"], half)
-    falls = crossings(wave["time"], wave["phase"], half, rising=False)
-    high = high_time(rises, falls, start, end, level_at(wave["time"], wave["phase"], start) > half)
-    return FULL * high / (end - start)
+    start, end = window(crossings(wave["time"], wave["ref"], vdd / 2), periods)
+    return FULL * high_share(wave, vdd, start, end)
 
 
 def locked(wave, vdd, periods):
@@ -126,12 +131,7 @@ def settled_period(wave, vdd, start_time, tolerance_codes=1.0):
     ref = [t for t in crossings(wave["time"], wave["ref"], half) if t >= start_time]
     if len(ref) < 4:
         raise MeasureError(f"REF rose {len(ref)} times after {start_time:g} s")
-    rises = crossings(wave["time"], wave["phase"], half)
-    falls = crossings(wave["time"], wave["phase"], half, rising=False)
-    codes = []
-    for left, right in zip(ref, ref[1:]):
-        high = high_time(rises, falls, left, right, level_at(wave["time"], wave["phase"], left) > half)
-        codes.append(FULL * high / (right - left))
+    codes = [FULL * high_share(wave, vdd, left, right) for left, right in zip(ref, ref[1:])]
     final = sum(codes[-4:]) / 4
     settled = len(codes)
     for index in range(len(codes) - 1, -1, -1):
@@ -141,6 +141,27 @@ def settled_period(wave, vdd, start_time, tolerance_codes=1.0):
     if settled > len(codes) - 4:
         raise MeasureError("the code did not settle before the end of the run")
     return settled, codes
+
+
+def cpu_rate(log_text):
+    """CPU seconds a simulated microsecond, from the 'Total analysis time' lines of ngspice's rusage and the
+    'simulated_us' lines that a deck prints after each transient."""
+    seconds, simulated = [], []
+    for line in log_text.split("\n"):
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name not in ("Total analysis time (seconds)", "simulated_us"):
+            continue
+        try:
+            number = float(value.split()[0])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{name} = {value.strip()!r} is not a number") from None
+        (seconds if name.startswith("Total") else simulated).append(number)
+    if not seconds or len(seconds) != len(simulated):
+        raise MeasureError(f"{len(seconds)} analysis times against {len(simulated)} simulated spans in the log")
+    if sum(simulated) <= 0:
+        raise MeasureError("no simulated time in the log")
+    return sum(seconds) / sum(simulated)
 
 
 def main(arguments):

@@ -8,13 +8,13 @@ def main(corner):
     _, sign, _, steps = core_run.trim_at_27(corner)
 
     # trimmed code at the corner
-    trimmed, _ = core_run.simulate(corner, "trimmed", sign=sign, steps=steps)
+    trimmed = core_run.simulate(corner, "trimmed", sign=sign, steps=steps).code
     print(f"trimmed_codes = {abs(trimmed - MID):.3f}")
     print(f"trimmed_pct = {100 * abs(trimmed - MID) / LEAST_SPAN:.4f}")
 
     # A slowed by the trim sits nearest its window edge at -40 mV, B at +40 mV
     edge = -0.04 if sign == 0 else 0.04
-    _, locked = core_run.simulate(corner, "edge", vin=edge, sign=sign, steps=steps)
+    locked = core_run.simulate(corner, "edge", vin=edge, sign=sign, steps=steps).locked
     print(f"edge_locked = {int(locked)}")
 
 

@@ -26,7 +26,7 @@ xdut vdd 0 en a b phase nyarc_phase
 xload lphase phase vdd 0 sg13g2_buf_1
 
 .control
-save v(phase) v(a) v(b) v(vdd)
+save v(phase) v(a) v(b) v(vdd) v(xdut.setb) v(xdut.clearb)
 tran 0.1n 3u 0 1n
 meas tran up when v(phase)=0.5*v(vdd) rise=4
 meas tran down when v(phase)=0.5*v(vdd) fall=4
@@ -34,6 +34,17 @@ meas tran arise when v(a)=0.5*v(vdd) rise=4
 meas tran brise when v(b)=0.5*v(vdd) rise=4
 let normal = abs((down - up) - (brise - arise)) * 1e9
 set normal_err = "$&normal"
+* set and clear pulse widths
+meas tran set_start when v(xdut.setb)=0.5*v(vdd) fall=4
+meas tran set_end when v(xdut.setb)=0.5*v(vdd) rise=4
+meas tran clear_start when v(xdut.clearb)=0.5*v(vdd) fall=4
+meas tran clear_end when v(xdut.clearb)=0.5*v(vdd) rise=4
+let set_ns = (set_end - set_start) * 1e9
+let clear_ns = (clear_end - clear_start) * 1e9
+let narrowest_ns = min(set_ns, clear_ns)
+set set_pulse = "$&set_ns"
+set clear_pulse = "$&clear_ns"
+set narrowest_pulse = "$&narrowest_ns"
 alterparam bfirst=1
 reset
 tran 0.1n 3u 0 1n
@@ -44,6 +55,9 @@ meas tran brise2 when v(b)=0.5*v(vdd) rise=5
 let early = abs((down2 - up2) - (brise2 - arise2)) * 1e9
 echo "normal_error_ns = $normal_err"
 echo "b_first_error_ns = $&early"
+echo "set_pulse_ns = $set_pulse"
+echo "clear_pulse_ns = $clear_pulse"
+echo "narrowest_pulse_ns = $narrowest_pulse"
 let worst = max(early, $normal_err)
 echo "phase_error_ns = $&worst"
 .endc

@@ -10,20 +10,7 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNALS = ["ref", "phase", "out_a", "out_b"]
-PERIODS = 12
 STARTUP_RAILS_UP = 23e-6
-
-
-def span(folder, vdd):
-    """Span in codes from -40 to +40 mV, with lock at both ends."""
-    low = measure.read_wrdata(folder / "span_low.txt", SIGNALS)
-    high = measure.read_wrdata(folder / "span_high.txt", SIGNALS)
-    code_low, code_high = (measure.phase_code(wave, vdd, PERIODS) for wave in (low, high))
-    print(f"code_low = {code_low:.3f}")
-    print(f"code_high = {code_high:.3f}")
-    print(f"locked = {int(measure.locked(low, vdd, PERIODS) and measure.locked(high, vdd, PERIODS))}")
-    print(f"period_ns = {measure.period(low, vdd, PERIODS) * 1e9:.3f}")
-    print(f"span_codes = {code_high - code_low:.3f}")
 
 
 def printed(folder, name):
@@ -113,10 +100,7 @@ def convert(folder, vdd):
     if len(rises) < WAIT_PERIODS + WINDOW_PERIODS:
         raise measure.MeasureError(f"REF rose {len(rises)} times, fewer than a conversion needs")
     start, end = rises[WAIT_PERIODS - 1], rises[WAIT_PERIODS + WINDOW_PERIODS - 1]
-    edges_up = measure.crossings(wave["time"], wave["phase"], vdd / 2)
-    edges_down = measure.crossings(wave["time"], wave["phase"], vdd / 2, rising=False)
-    high = measure.high_time(edges_up, edges_down, start, end, measure.level_at(wave["time"], wave["phase"], start) > vdd / 2)
-    exact = measure.FULL * high / (end - start)
+    exact = measure.FULL * measure.high_share(wave, vdd, start, end)
     code = printed(folder, "code")
     print(f"exact_code = {exact:.3f}")
     print(f"count_residue = {abs(code - exact):.3f}")
@@ -164,7 +148,16 @@ def noise(folder, vdd):
     print(f"code_rms_lsb = {lsb:.4f}")
 
 
-BENCHES = {"convert": convert, "noise": noise, "startup": startup, "span": span, "current": current, "acquire": acquire}
+def cpu(folder):
+    """CPU seconds a simulated microsecond of a whole-circuit deck, from its log."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log}: no log")
+    print(f"cpu_s_per_us = {measure.cpu_rate(log.read_text(errors='replace')):.2f}")
+
+
+BENCHES = {"convert": convert, "noise": noise, "startup": startup, "current": current, "acquire": acquire}
+WHOLE_CIRCUIT = {"convert", "startup", "current", "acquire"}
 
 
 def main(arguments):
@@ -175,6 +168,8 @@ def main(arguments):
     if vdd is None:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     BENCHES[arguments[0]](folder, vdd)
+    if arguments[0] in WHOLE_CIRCUIT:
+        cpu(folder)
 
 
 if __name__ == "__main__":

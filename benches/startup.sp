@@ -30,10 +30,16 @@ xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 .control
 save v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(vdd) v(vdda)
 tran 0.1n 34u 0 2n
+let simulated_us = time[length(time) - 1] * 1e6
+print simulated_us
+rusage time
 wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
 alterparam tda=21u
 alterparam tdd=1u
 reset
 tran 0.1n 34u 0 2n
+let simulated_us = time[length(time) - 1] * 1e6
+print simulated_us
+rusage time
 wrdata startup_vdd_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en)
 .endc

@@ -10,8 +10,7 @@ def main(corner):
     _, sign, _, steps = core_run.trim_at_27(corner)
     codes = []
     for vdd, vdda in RAILS:
-        code, _ = core_run.simulate(corner, f"rails_{vdd:g}_{vdda:g}", sign=sign, steps=steps, vdd=vdd, vdda=vdda)
-        codes.append(code)
+        codes.append(core_run.simulate(corner, f"rails_{vdd:g}_{vdda:g}", sign=sign, steps=steps, vdd=vdd, vdda=vdda).code)
     print(f"zero_move_codes = {max(codes) - min(codes):.3f}")
     print(f"zero_move_pct = {100 * (max(codes) - min(codes)) / LEAST_SPAN:.4f}")
 

@@ -12,8 +12,8 @@ I_R = 4.0e-6
 R_SEGMENT = 25e3
 RSH_RPPD = 260.0
 SEGMENT_WIDTH = 1e-6
-
-
+V_T = 1.0
+VT_UNITS = 2
 
 
 def segment_length():
@@ -44,16 +44,16 @@ def devices():
     segment = {"w": um(SEGMENT_WIDTH), "l": um(segment_length()), "b": "1"}
     rows = []
 
-    # unit copies for R_B, V_T, tail and the NMOS line
-    units = round(I_R / UNIT)
-    for group in ("b", "t"):
+    # unit copies for R_B, V_T, tail and the NMOS line; V_T takes fewer units
+    # into more segments, so it stays I*R_T = 1.0 V at less current
+    for group, units in (("b", round(I_R / UNIT)), ("t", VT_UNITS)):
         rows += [(f"xu{group}", {"w": um(units * 4e-6), "l": "4u", "ng": str(units)})]
         rows += [(f"xc{group}", {"w": um(units * 4e-6), "l": "1u", "ng": str(units)})]
     rows += [("xua", unit), ("xca", cascode), ("xun", unit), ("xcn", cascode)]
 
     # R_B, R_T and the nulling resistor from one segment
     rows += [(f"xrb{i}", segment) for i in range(round(0.5 / I_R / R_SEGMENT))]
-    rows += [(f"xrt{i}", segment) for i in range(round(1.0 / I_R / R_SEGMENT))]
+    rows += [(f"xrt{i}", segment) for i in range(round(V_T / (VT_UNITS * UNIT) / R_SEGMENT))]
     rows += [(f"xrz{i}", segment) for i in range(2)]
 
     # V_T decoupling and Miller capacitor, 1.5 fF/um2
@@ -61,6 +61,14 @@ def devices():
     rows += [(f"xcvt{i}", {"w": um(side_vt), "l": um(side_vt)}) for i in range(2)]
     side_cc = grid((2.5e-12 / 1.5e-3) ** 0.5, 1e-6)
     rows += [("xcc", {"w": um(side_cc), "l": um(side_cc)})]
+
+    # vbp's capacitor to vdda, 2 pF, and the slew aid's copy of the Miller
+    # capacitor at 0.6 of it, which cancels without pulling n1 to ground
+    side_ride = grid((2.0e-12 / 1.5e-3) ** 0.5, 1e-6)
+    rows += [("xcr", {"w": um(side_ride), "l": um(side_ride)})]
+    side_aid = grid((0.6 * 2.5e-12 / 1.5e-3) ** 0.5, 1e-6)
+    rows += [("xcs", {"w": um(side_aid), "l": um(side_aid)})]
+    rows += [("xsd", {"w": "2u", "l": "1u"}), ("xsm", {"w": "2u", "l": "1u"})]
 
     # input pair at low gm/ID, so the Miller capacitor stays small
     tail = UNIT
@@ -89,10 +97,18 @@ def devices():
 
     # start-up leaker, long enough to stay near 0.2 uA, and its switches
     rows += [(f"xsp{i}", {"w": "0.5u", "l": "50u"}) for i in range(4)]
-    rows += [("xsn", {"w": "2u", "l": "1u"}), ("xsk", {"w": "1u", "l": "1u"})]
+    rows += [("xsn", {"w": "2u", "l": "1u"}), ("xsk", {"w": "1u", "l": "1u"}), ("xskc", {"w": "1u", "l": "1u"})]
+
+    # overshoot clamp: the sense must stay far under its load at vr = 0.5 V at fast_hot
+    rows += [("xsan", {"w": "1u", "l": "2u"}), ("xsap", {"w": "0.5u", "l": "10u"})]
+    rows += [("xsa", {"w": "2u", "l": "0.45u"})]
 
     # vdd-good detector, quarter-unit load against a long NMOS
-    rows += [("xdu", {"w": "1u", "l": "4u"}), ("xdn", {"w": "0.5u", "l": "8u"})]
+    rows += [("xdu", {"w": "1u", "l": "4u"}), ("xdn", {"w": "0.5u", "l": "8u"}), ("xdv", {"w": "1u", "l": "2u"})]
+
+    # vdda sense, two diodes on a 0.1 uA sink
+    rows += [("xvs0", {"w": "1u", "l": "2u"}), ("xvs1", {"w": "1u", "l": "2u"})]
+    rows += [("xvsn", {"w": "0.5u", "l": "50u"})]
     rows += [("xip", {"w": "1u", "l": "0.45u"}), ("xin", {"w": "1u", "l": "0.45u"})]
     return rows
 

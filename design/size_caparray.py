@@ -7,7 +7,9 @@ import sys
 from pathlib import Path
 
 KIT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-UNIT = 0.33e-12
+# 0.306 pF rather than the plan's 0.33 pF, because the comparators' delay and the replica's
+# 3.65 uA at slow_cold stretched REF's period to 165 clocks and the window past 10,240 counts
+UNIT = 0.306e-12
 DITHER = {"0": 2e-15, "1": 4e-15}
 LEAST_SIDE = 1.14
 GRID = 0.01
@@ -57,6 +59,16 @@ def main():
         size = side(capacitance, area, perimeter)
         for capacitor in ("c1", "c2"):
             print(f"xdither_{capacitor}_{bit} w={size:g}u l={size:g}u")
+
+    # dither switches, least size, because a plate tied to its capacitor adds their
+    # capacitance to it and so shortens the step
+    for index in range(2):
+        print(f"xinv{index}n w=0.3u l=0.13u")
+        print(f"xinv{index}p w=0.6u l=0.13u")
+    for index in range(4):
+        print(f"xgnd{index} w=0.15u l=0.13u")
+        print(f"xtie{index}n w=0.15u l=0.13u")
+        print(f"xtie{index}p w=0.15u l=0.13u")
     return 0
 
 

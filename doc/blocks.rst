@@ -21,6 +21,56 @@ says otherwise.
 nyarc_bias (bias.spice)
 -----------------------
 
+A two-stage Miller op-amp forces ``vref`` across R_B (5 rppd segments of
+25 kOhm) through a 5-unit PMOS source, so a unit carries 0.8 uA. Every current
+source in the macro copies this unit from ``vbp`` and ``vbpc``. V_T is a
+2-unit copy into R_T (25 of the same segments), so V_T = 1.6 uA x 625 kOhm =
+1.0 V and follows the segments' spread together with R_B. Two 1.8 pF units
+decouple ``vt``, which gives it a time constant of about 2.3 us.
+
+``vbp`` rides ``vdda`` while the rail ramps. A 2 pF capacitor from ``vbp`` to
+``vdda`` pulls the line up with the rail. A slew aid, a copy of 0.6 of the
+Miller capacitor from ``vdda`` into an NMOS mirror, draws from the first
+stage's output the charge that the Miller capacitor puts there as ``lo``
+rises. Without it that node rises, the second stage holds ``vbp`` down, and
+every unit overshoots. A clamp pulls ``lo`` to ``vdda`` while the R_B voltage
+is above about 0.8 V (fast_hot) to 1.2 V (slow_cold). The start-up pulls
+``lo`` and ``vbpc`` down until the NMOS line carries current.
+
+``vddok`` rises only when both rails are good. A quarter-unit load works
+against two long NMOS in series, one gated by ``vdd`` and one by a sense node
+that sits two PMOS diodes under ``vdda``.
+
+========================= ======== ======== ========
+Trip of ``vddok`` (rising) typ      slow_cold fast_hot
+========================= ======== ======== ========
+``vdda``, with ``vdd`` up  2.52 V   2.76 V   2.14 V
+``vdd``, with ``vdda`` up  0.90 V   0.98 V   0.80 V
+========================= ======== ======== ========
+
+``vddok`` falls again at ``vdd`` = 0.86, 0.95 and 0.75 V. The figures come from
+a slow ramp of the bias alone (``benches/biastrip.sp``). Note that the detector
+is defined only while the bias carries current. Before the start-up has run,
+``dd_u`` has no driver and ``vddok`` can follow ``vdda``, but no unit current
+flows then.
+
+With ``vdda`` ramped from 0 to its value in 2 us, ``vdd`` up and ``en`` low, the
+whole analog top loading the lines and one extra unit reading the current
+(``benches/biasramp.sp``), the peaks against the values at 20 us are:
+
+============================ ======== ========= ========
+Ramp of ``vdda`` in 2 us     typ      slow_cold fast_hot
+============================ ======== ========= ========
+Unit current, peak/settled   1.90     1.00      1.65
+``vt`` peak/settled          1.00     1.00      1.00
+R_B voltage peak             0.94 V   0.50 V    0.82 V
+Comparator diode load peak   0.49 V   0.51 V    0.42 V
+``vt`` within 1%, after ramp 11.5 us  13.6 us   9.3 us
+============================ ======== ========= ========
+
+``vt`` is slow to settle because of its 2.3 us time constant, so the start-up
+row needs checking again on the whole circuit.
+
 ========= ===== ============================================================
 Port      Dir   Function
 ========= ===== ============================================================
@@ -31,9 +81,11 @@ vref      in    0.5 V reference, forced across R_B = 125 kOhm
 lo        out   op-amp output, joined to ``vbp`` by the parent
 vbp       in    gate line of every PMOS unit current source
 vbpc      out   gate line of every PMOS cascode
-vt        out   comparator threshold V_T = 1.0 V (4 uA in R_T = 250 kOhm)
-vddok     out   high (at ``vdda``) while ``vdd`` is above about 0.9 V
+vt        out   comparator threshold V_T = 1.0 V (1.6 uA in R_T = 625 kOhm)
+vddok     out   high (at ``vdda``) while ``vdd`` and ``vdda`` are good
 ========= ===== ============================================================
+
+The block contains 39 MOS.
 
 nyarc_gm (gm.spice)
 -------------------
@@ -57,26 +109,71 @@ tsa, tsb   in    fixed-voltage source nodes of A's and B's output cascodes,
 nyarc_osc (osc.spice)
 ---------------------
 
+Each oscillator ramps C1, then C2, from ``ich`` to ``vt``. A comparator on each
+capacitor sets or resets a static latch of plain lv transistors. ``set`` high
+holds C1 at 0 V and steers ``ich`` to C2, ``reset`` high does the opposite, and
+``out`` is the complement of ``reset``, so it rises at C1's crossing and falls
+at C2's. Every switch sits on the 1.2 V side. The steering is a transmission
+gate to each capacitor, and the latch output that rises first turns on the NMOS
+of the capacitor that is at 0 V, so the steering is make-before-break and
+``ich`` follows the charging capacitor between 0 V and the ramp's peak. The
+reset is dominant: with both comparators tripped, ``out`` is low and both
+capacitors are discharged until one comparator lets go. ``en`` low forces the
+reset state and also holds C1, so both capacitors stay at 0 V and ``ich``
+flows to ``vss`` through C1's reset switch.
+
+The comparator compares its pair's ``inp`` half against a static sink of half
+the tail current (see doc/comparator.rst). Two units from ``vbp`` into a long
+NMOS diode set that sink for both comparators of an oscillator.
+
+While ``vdd`` is absent the transconductor diverts ``ia``, ``ib`` and ``ir`` to
+``vss``, so no current reaches ``ich``. The steering and reset gates are then at
+0 V, both capacitors and ``ich`` stay at 0 V, and the comparators' outputs carry
+no supply. When ``vdd`` arrives with ``en`` low, the latch comes up in the reset
+state with both capacitors held.
+
 ============== ===== =======================================================
 Port           Dir   Function
 ============== ===== =======================================================
 vdda, vdd, vss sup   rails
-vbp, vbpc      in    bias lines (comparator tails)
+vbp, vbpc      in    bias lines (comparator tails and sink bias)
 vt             in    threshold
 en             in    low holds both capacitors discharged and ``out`` low
 ich            in    charge current, steered to ``c1`` or ``c2``
 c1, c2         io    the two timing capacitors (3 C_u each, in the array)
-dth0, dth1     in    dither bits; high connects the dither units of C1 and C2
-dc1_0, dc1_1   io    bottom plates of C1's dither units (about 2 fF and 4 fF)
-dc2_0, dc2_1   io    bottom plates of C2's dither units
 out            out   rises at C1's crossing, falls at C2's crossing
 ============== ===== =======================================================
 
-A and B use the same subcircuit with ``dth0``, ``dth1`` and the ``dc`` nodes
-tied to ``vss``.
+A copy contains 43 MOS: 9 in each comparator, 3 in the sink bias, 14 in the
+latch and the C1 hold, 2 in the output driver and 6 switches. REF's 16 dither
+switches sit in the array.
 
 nyarc_oneshot (oneshot.spice)
 -----------------------------
+
+The one-shot injects I_P = 1.8 I_R into A's C1 for t_p after each rise of
+``ref`` and into B's C1 for t_p after each fall. Both channels share one I_P
+bank of 9 units and one timing bank of 5 units, which never switch off. The
+timing bank charges ``cua`` from a few mV to ``vt``, and ``cua``'s reset switch
+sinks its current between pulses. The I_P bank feeds three sg13_hv PMOS
+switches with a common source, whose drains are ``inja``, ``injb`` and
+``vss``. Their gates swing from 0 to ``vdd``, and the body effect holds the
+common source near 1.5 V, so the switch that is on stays saturated up to C1's
+peak and the shared node does not follow C1. Charge that this node holds is
+therefore the same at every lag.
+
+A pulse is ``ref`` against ``done``, a static latch that follows ``ref`` while
+the timing comparator is tripped or ``en`` is low. The comparator ends the
+pulse, the reset empties ``cua`` and the comparator releases the latch about 2
+ns later. The dump switch follows the pulse directly and the channel switch
+one gate later, so the dump opens before C1's switch closes at the start and
+closes before it opens at the end. Because A's pulse lies in ``ref``'s high
+half and B's in its low half, one comparator and one timing unit serve both
+channels and their pulses have the same width. ``cub`` is held at ``vss`` as a
+spare unit.
+
+While ``vddok`` is low, two sg13_hv NMOS switches take both banks to ``vss``,
+so no current reaches C1 or ``cua`` through unpowered thin-oxide gates.
 
 ============== ===== =======================================================
 Port           Dir   Function
@@ -85,11 +182,37 @@ vdda, vdd, vss sup   rails
 vbp, vbpc      in    bias lines
 vt             in    threshold
 en             in    low holds both channels idle
-vddok          in    low keeps I_P away from the oscillators
-ref            in    REF's ``out``; channel A fires on its rise, B on its fall
-cua, cub       io    the channels' timing units (C_u each, in the array)
-inja, injb     out   I_P = 1.8 I_R into A's and B's C1 for t_p = C_u V_T / I_R
+vddok          in    low takes both banks to ``vss``
+ref            in    REF's ``out``; A fires on its rise, B on its fall
+cua            io    the timing unit shared by both channels (C_u, in the array)
+cub            io    spare timing unit, held at ``vss``
+inja, injb     out   I_P = 1.8 I_R into A's and B's C1 for t_p
 ============== ===== =======================================================
+
+The oneshot bench runs the block on nyarc_bias with the transconductor, the
+trim and the oscillators' comparator tails loading ``vbp`` and ``vbpc``. It
+prints the figures below (``signoff sim signoff/nyarc.toml oneshot --corner
+C``), here with the bias, transconductor and trim of commit 54325c0.
+
+====================================== ====== ========= ========
+Figure                                 typ    slow_cold fast_hot
+====================================== ====== ========= ========
+t_p (ns)                               92.4   110.3     77.1
+I_P over the lag window (uA)           7.20   6.62      7.84
+k_P,eff = I_P / I_R                    1.812  1.815     1.809
+kick on ``vbp`` (mV)                   0.18   0.17      0.20
+kick on ``vbpc`` (mV)                  8.7    8.1       9.5
+kick on ``vt`` (mV)                    0.05   0.06      0.05
+charge share, 0.6 V against 1.0 V (%)  0.020  0.018     0.028
+narrowest latch enable pulse (ns)      1.84   2.83      1.57
+====================================== ====== ========= ========
+
+t_p is longer than C_u V_T / I_R by the comparator's delay (about 5 ns at
+typical) and by the wiring and drain capacitance on ``cua``, which widens the
+lock window on the late side. I_R is REF's charge current from the
+transconductor's replica half. The lag window is the first half of the pulse,
+where C1 crosses at zero input, and it includes the charge that the common
+source gains while all three switches are off.
 
 nyarc_trim (trim.spice)
 -----------------------
@@ -107,6 +230,15 @@ tsa, tsb            out   current sunk from A's or B's cascode source
 nyarc_phase (phase.spice)
 -------------------------
 
+The phase latch is a static NAND set-reset latch. A's rise sets it through a
+pulse, B's rise clears it through a pulse, and ``en`` low holds it clear. Each
+pulse is the edge ANDed with a delayed, inverted copy of itself. The delay is a
+single inverter whose pull-down is 10 um long, so each pulse lasts about 1.3
+to 1.6 ns over the corners (1.64 ns at fast_hot). A B edge that comes first
+only clears a latch that is already clear, so it leaves no state behind. An
+inverter drives ``phase`` from the clear side of the latch. The block contains
+24 MOS.
+
 ======== ===== ==============================================================
 Port     Dir   Function
 ======== ===== ==============================================================
@@ -116,21 +248,37 @@ a, b     in    ``out_a`` and ``out_b``
 phase    out   set on A's rise, cleared on B's rise
 ======== ===== ==============================================================
 
+The phase bench prints the high time of ``phase`` against the time from A's
+rise to B's rise with either edge first, and the width of both pulses.
+
+===================== ======== ========= ========
+Phase bench           typ      slow_cold fast_hot
+===================== ======== ========= ========
+``phase_error_ns``    0.040    0.066     0.032
+Set pulse             1.32 ns  1.56 ns   1.64 ns
+Clear pulse           1.32 ns  1.57 ns   1.64 ns
+===================== ======== ========= ========
+
 nyarc_caparray (caparray.spice)
 -------------------------------
 
 All units are ``cap_cmim`` with the top plate on the named node and the bottom
-plate on ``vss``, apart from the dither units, whose bottom plates are switched.
+plate on ``vss``, apart from REF's dither units. The array also contains their
+switches. A high dither bit grounds the bottom plates of its two units, and a low
+bit ties each plate to its own capacitor, so every plate is driven in both
+states and an idle unit holds no charge. The switches are of least size,
+because in the idle state their capacitance is added to C1 or C2 and shortens
+the step.
 
 ========================== ==================================================
-Port                       Units
+Port                       Function
 ========================== ==================================================
-vss                        bottom plates, dummies
+vdd, vss                   rails, bottom plates, dummies
 c1r, c2r, c1a, c2a, c1b,   3 C_u each, C_u = 0.33 pF
 c2b
-cua, cub                   1 C_u each (one-shot channels)
-dc1_0, dc1_1, dc2_0, dc2_1 dither units of REF (about 2 fF and 4 fF), top
-                           plates on ``c1r`` or ``c2r``
+cua, cub                   1 C_u each (one-shot)
+dth0, dth1                 dither bits; high adds about 2 fF (bit 0) and
+                           4 fF (bit 1) to both ``c1r`` and ``c2r``
 ========================== ==================================================
 
 Levels above

@@ -1,57 +1,113 @@
-Comparator delay
-================
+Oscillator comparator
+=====================
 
-Each oscillator capacitor has its own comparator: an sg13_hv PMOS pair on two unit tail fingers
-(1.6 uA), NMOS diode loads, and mirrors of gain 2 that compare the two branch currents on the
-1.2 V rail. The comparator draws 4.8 uA in all. A skewed inverter that trips near 0.35 V follows
-it, then the reset-dominant latch and the output inverter. The delay t_d is taken in the real
-oscillator with its three-unit capacitors, from the capacitor node crossing vt to the 50% edge of
-``out``.
+Each oscillator capacitor has its own comparator. Its sg13_hv PMOS pair (30 um
+by 1 um each, wells on the tail) runs on three tail units (2.4 uA). The drain
+of the ``inp`` half goes to the node ``out``, where a long NMOS sinks exactly
+half the tail current, and the ``vt`` half drains to ``vss``. While the
+capacitor is below ``vt``, the ``inp`` half carries more than the sink takes.
+That excess leaves ``out`` through a PMOS follower whose gate is the output
+``amp`` of a weak inverter on ``out``. The loop holds ``out`` just above the
+inverter's threshold. When the ramp passes ``vt``, the pair current falls below
+the sink current, the follower turns off, ``out`` falls and ``amp`` rises
+through the output inverter's threshold, so ``outb`` falls.
+
+No mirror in the signal path sets the trip point. The trip point is where the
+``inp`` half's current equals the sink current, so only the pair, the tail and
+the sink chain (two units from ``vbp`` into a four-finger NMOS diode, shared by
+an oscillator's two comparators) set its spread. The sink and its diode are
+20 um long and run in strong inversion, because an error in the sink current
+moves the trip point by twice that error over the pair's gm.
+
+Every internal node (``tail``, ``out``, ``amp``, ``outb``, ``vbn``) carries a
+2 fF ``cparasitic`` wire load, and the latch nodes do too.
+
+Note that the pair's drain must not be cascoded. A cascode with its gate on
+``vss`` needs about 1.4 V at the pair's drain, so while C1 is below about
+0.5 V the pair is starved, the tail stops following C1, and C1 carries the
+pair's whole gate (see doc/failures/osc-comparator-cascode-gate.rst).
+
+Trip-point spread
+-----------------
+
+The cmpmismatch testbench holds one comparator on its own sink bias, with a
+second oscillator held in reset as a neighbour on ``vbp`` and ``vt``, all on
+nyarc_bias. It sweeps the input through a 1 kOhm source 30 mV either side of
+``vt`` and prints ``trip_offset_mv``, the input where ``outb`` crosses half of
+``vdd`` less ``vt``. Each run is one mismatch sample, and the row
+comparator_offset takes the spread of 30 samples at typical::
+
+    signoff sim signoff/nyarc.toml cmpmismatch --corner typ
+
+=============================== ================
+Figure (typ, 30 samples)        Value
+=============================== ================
+sigma of the trip point         1.62 mV
+mean of the trip point          -0.50 mV
+=============================== ================
 
 Delay against ramp slope
 ------------------------
 
-The comparator bench runs four oscillators charged by 3, 5, 9 and 14 unit fingers (2.4, 4.0, 7.2
-and 11.2 uA). The slopes follow the capacitor corner, so at typical they are 2.4, 4.0, 7.2 and
-11.2 mV/ns, about 10% lower at slow_cold and 10% higher at fast_hot. The bias lines come from a
-bench fixture, not from the bias block.
+The comparator testbench runs four oscillators on nyarc_bias, charged by 3, 5,
+9 and 14 unit fingers (2.4, 4.0, 7.2 and 11.2 uA) into three-unit capacitors.
+The delay t_d runs from the capacitor crossing ``vt`` to the 50% edge of
+``out``, so it includes the latch and the output driver.
 
 ========== ======= ======= ======= ======== ==========
 Corner     td_2    td_4    td_7    td_11    td_span
 ========== ======= ======= ======= ======== ==========
-typ        5.44    5.37    5.00    4.65     0.79
-slow_cold  8.73    7.37    6.10    5.38     3.35
-fast_hot   2.80    3.83    4.21    4.22     1.43
+typ        8.96    7.65    6.38    5.48     3.49
+slow_cold  13.16   11.34   9.66    8.54     4.62
+fast_hot   6.55    5.69    4.73    3.86     2.70
 ========== ======= ======= ======= ======== ==========
 
-All delays are in ns, from the schematic. Each row was made on the netlists of commit cdfa5b8
-by this command, with the corner's name::
+All delays are in ns, from the schematic, each made by this command with the
+corner's name::
 
-    signoff sim signoff/nyarc.toml comparator --corner typ --out build/signoff/blk_typ
+    signoff sim signoff/nyarc.toml comparator --corner typ
 
-At 4 mV/ns (REF) the delay is 5.4 ns at typical and 3.8 to 7.4 ns over the corners, so slow_cold
-is about 0.4 ns over the 7 ns that the gain budget assumed (the stretch row comparator_delay
-prints it). At fast_hot the delay rises with the slope at first. This is a small residual early
-trip, from the output mirror's unequal drain voltages, which shortens the delay more at a slow
-ramp.
+At REF's 4 mV/ns the delay is 7.65 ns at typical and 5.7 to 11.3 ns over the
+corners, so the stretch row comparator_delay (at most 7 ns) is missed at
+typical and at slow_cold. The previous comparator gave 5.37 ns and 7.37 ns
+there, but without wire loads on its internal nodes. With 2 fF on each of them
+its own delay at typical grew from 4.95 ns to 6.46 ns in a scratch run. The delay falls as the slope rises, because
+the pair's current moves faster past the sink current. Between REF's ramp and
+A's C1 during the pulse (about 11 mV/ns) it changes by -2.17 ns at typical,
+-2.81 ns at slow_cold and -1.83 ns at fast_hot, a spread over the corners of
+0.98 ns against 2.4 ns before.
+
+Each further 2 fF on every internal node adds about 0.5 ns at typical, 1.3 ns
+at slow_cold and 0.3 ns at fast_hot to the comparator's own delay (scratch runs
+of the comparator alone on a 4 mV/ns ramp, with a 0.3 um long gain inverter),
+which moves REF's period by about 0.2% at typical.
 
 Gain budget line
 ----------------
 
-The code carries the factor (1 - 2 t_d/T_L). The table takes t_d at 4 mV/ns and T_L from the
-osc bench at each corner (REF free-running on unit-finger sources, so I_R and V_T come from a
-bench fixture rather than the bias block), both on the netlists of commit cdfa5b8
-(``signoff sim signoff/nyarc.toml osc --corner C``).
+The code carries the factor (1 - 2 t_d/T_L). The table takes t_d and T_L from
+the osc testbench, which runs REF, A and B on nyarc_bias and the
+transconductor's replica half (``signoff sim signoff/nyarc.toml osc --corner
+C``).
 
 ========== ========= =========== ============ ========================
 Corner     t_d (ns)  T_L (ns)    2 t_d/T_L    Gain against typical
 ========== ========= =========== ============ ========================
-typ        5.37      514.3       2.09%        0
-slow_cold  7.37      568.1       2.59%        -0.51%
-fast_hot   3.83      458.6       1.67%        +0.43%
+typ        7.56      537.7       2.81%        0
+slow_cold  11.28     645.0       3.50%        -0.71%
+fast_hot   5.63      453.7       2.48%        +0.34%
 ========== ========= =========== ============ ========================
 
-The spread of -0.51% to +0.43% sits inside the budget's 1.0% for this line but is above the 0.35%
-planned for the CI corners. The slope term adds to it. Between REF's ramp (4 mV/ns) and A's C1
-during the pulse (about 11 mV/ns) the delay changes by -0.72 ns at typical, -1.99 ns at slow_cold
-and +0.39 ns at fast_hot.
+The spread of -0.71% to +0.34% is close to that of the previous comparator
+(-0.51% to +0.43%) and sits inside the budget's 1.0% for this line.
+
+Current
+-------
+
+A comparator draws 2.4 uA from ``vdda`` in its tail. At typical the weak
+inverter draws about 1.7 uA from ``vdd``, because ``out`` rests near its
+threshold, and the sink bias draws 1.6 uA a copy. An oscillator's two
+comparators and their bias therefore take about 9.7 uA at typical, against
+9.8 uA for the previous pair of comparators. The inverter's current rises to
+about 4.4 uA at fast_hot, where no supply row applies. Its 0.5 um length trades
+about 0.7 ns of delay at typical for 0.7 uA a comparator.

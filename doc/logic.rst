@@ -16,7 +16,7 @@ Port       Dir   Function
 ========== ===== ==========================================================
 clk        in    256 MHz counting clock
 rst_n      in    asynchronous reset, active low
-start      in    conversion request, held high until ``busy`` rises
+start      in    conversion request, held high for the whole conversion
 ref        in    REF's ``out`` (written ``\ref`` in SystemVerilog)
 phase      in    set on A's rise, cleared on B's rise
 out_a      in    A's ``out``
@@ -40,10 +40,19 @@ either the high or the low counter. At the window's end the division runs for
 
     code = min(8191, floor(8192 high / (high + low)))
 
-If ``start`` is still high at the window's end, ``en`` stays high and the next
-conversion starts its 32-period wait at once, so one result follows another
-every 96 REF periods (about 48 us). Otherwise ``en`` falls and ``busy`` falls
-after the result is written.
+A conversion runs only while ``start`` is high. If ``start`` is still high at
+the window's end, ``en`` stays high and the next conversion starts its
+32-period wait at once, so one result follows another every 96 REF periods
+(about 48 us). For a single conversion, drop ``start`` after the window has
+ended (``valid`` falls then, or count 96 REF periods). The division of the
+finished window completes, ``busy`` falls after its result is written, and the
+conversion that had just begun is ended.
+
+When ``start`` falls before the window's end, ``en`` falls within three clocks
+and the conversion ends without a result. The counters are cleared, ``busy``
+falls, and ``code``, ``valid`` and ``error`` keep the last result. This is
+also how a conversion with REF and A both stopped is ended, because the REF
+timeout below needs A's edges.
 
 Result flags
 ------------
@@ -59,9 +68,10 @@ cleared, so a counter that wraps past 32,767 is still flagged. If one
 oscillator slipped, the code shows the side it went to: more A rises than B
 rises gives 8191, fewer gives 0.
 
-When no REF rise is seen for 1,024 clocks, ``en`` falls, ``error`` is set and
-``valid`` is cleared, and ``code`` keeps the last result. The logic then waits
-for ``start`` to go low before it accepts a new request.
+When REF stops while A still runs, ``en`` falls after 8 to 9 of A's periods
+without a REF rise (at least 1,024 clocks), ``error`` is set and ``valid`` is
+cleared, and ``code`` keeps the last result. The logic then waits for
+``start`` to go low before it accepts a new request.
 
 Counting
 --------
@@ -97,42 +107,36 @@ REF fall         ``ref`` falling               A's window
 A, B             ``out_a``, ``out_b``          rise counters
 high, low        ``clk`` through lgcp gates    15-bit ripple counters
 counter top bit  bit 14 falling                overflow flags
-prescaler        ``clk`` through an lgcp gate  4-bit ripple prescaler
-tick             counter bit 3 or prescaler    REF timeout timer
-tick falling     counter bit 3 or prescaler    REF synchronizer, timer
-                                               clear, timeout flag
+A falling       ``out_a`` falling             REF synchronizer, timeout
+                                               counter and flag
 control          ``clk`` through an lgcp gate  start, window end, timeout,
                                                division, result
 ================ ============================= ============================
 
-Note that the ripple stages, the tick and the gated clocks are clocked by
-cell outputs, so static timing needs generated clocks on each of them.
+Note that the ripple stages and the gated clocks are clocked by cell outputs,
+so static timing needs generated clocks on each of them.
 
 REF timeout
 -----------
 
-The timeout is counted in ticks of 16 clocks by a 7-bit ripple timer, which
-stops after 63 ticks. In the window the tick is the exclusive OR of bit 3 of
-the two counters, which costs nothing extra because exactly one counter runs
-in every cycle. Outside the window, while the logic waits for REF, a 4-bit
-ripple prescaler supplies the tick. The prescaler has its own
-``sg13g2_lgcp_1`` gate.
+The timeout is timed by A. When REF stops, A loses its injection and runs on
+at its own period on its own comparators, so its edges keep coming at about
+2 MHz and no clock-rate prescaler is needed. ``ref`` toggles a flop at every
+REF rise. On each fall of ``out_a``, two flops synchronize the toggle and a
+3-bit counter counts A's periods. The counter is cleared whenever the
+synchronized toggle changes and stops at 6, and a flop then raises
+``timed_out``, which drops ``en`` ahead of the control clock. The control
+domain then sets ``error``. A falls about half a period after REF rises in
+lock, so the flops never sample near a REF edge.
 
-``ref`` toggles a flop at every REF rise, and two flops on the tick's falling
-edge synchronize the toggle. When they differ, a third flop clears the timer
-for exactly one tick. The same flop holds the timer cleared over the first
-tick after ``en`` rises. The clear is asynchronous, but it comes straight
-from a flop and changes only at the tick's fall, half a tick away from the
-rise that the timer counts on. When the timer stops, a flop on the tick's
-fall raises ``timed_out``, which drops ``en`` ahead of the control clock, and
-the control domain then sets ``error``.
-
-Because of the synchronizer, the timeout lands between 65 and 66 ticks after
-the last REF rise. When ``phase`` still toggles in the window, the split
-between the two counters moves it by up to half a tick more. The testbench
-accepts 1,024 to 1,064 clocks. A sweep of 24 stop points gave 1,040 to 1,061
-clocks from the last REF rise when REF stops in the window, and 1,033 clocks
-from ``en`` rising when REF never starts.
+The timeout lands on A's eighth or ninth fall after the last REF rise. At
+A's free-running period (about 1.15 REF periods at typical) that is about
+1,300 clocks. It stays above 1,024 clocks as long as A's own period is at
+least 0.94 of REF's, which holds over the input range because A's charge
+current stays below REF's. When REF never starts, the synchronizer
+starts as if REF had just risen, so the wait from ``en`` is as long. In the
+testbench A runs on at 140 clocks a period, and the timeout came 1,240 clocks
+after the last REF rise and 1,263 clocks after ``en`` rose.
 
 Dither
 ------
@@ -177,8 +181,8 @@ You can check the timing on the synthesized netlist at the slow corner
 ==================================== ========= ===========
 Paths                                Arrival   Setup slack
 ==================================== ========= ===========
-Division, two clocks (7.81 ns)       5.05 ns   2.56 ns
-Every other path on ``clk``          2.77 ns   0.93 ns
+Division, two clocks (7.81 ns)       4.50 ns   3.11 ns
+Every other path on ``clk``          2.80 ns   0.88 ns
 ==================================== ========= ===========
 
 The worst hold slack on ``clk`` is 0.28 ns. Synthesis maps for delay against
@@ -193,45 +197,37 @@ tests the power parser. The testbench checks the outputs after reset, the
 code against the counted ratio and the ideal ratio at six REF periods and
 ratios, the dither balance, a slip of A and of B, a total out of range, a high
 counter that wraps (REF at 640 clocks a period with ``phase`` high 85% of
-it), REF stopping in the window, REF never starting, back-to-back
-conversions, and that successive windows start 33 LFSR states apart. You can run it with::
+it), REF stopping in the window with A running on, REF never starting,
+``start`` falling in the window, REF and A both stopping (ended by ``start``
+falling), back-to-back conversions, and that back-to-back windows start 33
+LFSR states apart. You can run it with::
 
     python3 -m pytest -q tests/test_logic.py
 
 The full testbench has not been run on the synthesized netlist, and the
 OpenROAD flow has not been run on this design. Static timing covers only the
 paths that ``clk`` reaches through the lgcp gates (the control domain and the
-first stages of the counters and the prescaler). The ripple stages and the
-tick have no generated clocks yet. The power run below simulates one
+first stages of the counters). The ripple stages and A's domain have no
+generated clocks yet. The power run below simulates one
 conversion on the synthesized netlist.
 
 Power
 -----
 
-The supply current averaged over one conversion is 79.9 uA at typical
+The supply current averaged over one conversion is 53.3 uA at typical
 (1.2 V, 25 C), against a target of 40 uA. The first cut of the logic drew
-199 uA.
+199 uA, and the version with a clock-rate prescaler for the REF timeout drew
+79.9 uA, 17.8 uA of it in the prescaler and its gate.
 
-======================================== ============
-Part                                     Current (uA)
-======================================== ============
-High and low counters with their gates   38.8
-Prescaler for the wait with its gate     17.8
-Timeout timer, synchronizer and flags    7.3
-Control clock gate                       3.7
-REF, A and B domains, division, logic    12.3
-Total                                    79.9
-======================================== ============
-
-The prescaler's lgcp gate draws about 4.8 uA from ``clk`` for the whole
-conversion, even while it is shut. The synchronizer, the timer clear and the
-timeout flag run at the tick rate and draw about 4.2 uA.
-The counters alone leave about 1 uA of the target for everything else.
-Each counted clock costs about 0.2 pJ in a ripple counter built from the
-kit's ``sg13g2_dfrbpq_1``, half of it in the first stage, and a window
-counts about 8,200 clocks. A REF timeout that also works before the window
-needs a clock-rate prescaler during the wait, which is why it is the next
-largest item. ``doc/failures/logic-clock-power.rst`` records the shortfall.
+The high and low counters with their gates take about 38.8 uA of what is
+left. Each counted clock costs about 0.2 pJ in a ripple counter built from the
+kit's ``sg13g2_dfrbpq_1``, half of it in the first stage, and a window counts
+about 8,200 clocks. The 40 uA target therefore needs fewer counted clocks.
+Counting the total over 16 of the 64 periods and scaling it by 4 would save
+about a quarter of the counting current, and a first stage clocked on both
+edges of a half-rate clock would save most of the first stage's share.
+Neither has been built. ``doc/failures/logic-clock-power.rst`` records the
+shortfall.
 
 You can reproduce the figure with::
 

@@ -24,9 +24,8 @@ module nyarc_ctrl (
   localparam int TOTAL_MIN      = 6144;
   localparam int TOTAL_MAX      = 10240;
   localparam int COUNT_BITS     = 15;
-  localparam int TIMER_BITS     = 7;
-  localparam int TIMEOUT_TICKS  = 63;
-  localparam int TIMER_END      = 2**TIMER_BITS - TIMEOUT_TICKS;
+  localparam int TIMER_BITS     = 3;
+  localparam int TIMEOUT_PERIODS = 6;
 
   logic running;
   logic hold;
@@ -148,56 +147,28 @@ module nyarc_ctrl (
     else              low_overflow <= 1'b1;
 
   // ---------------------------------------------------------------------
-  // REF timeout: ticks of 16 clocks from the counters or a prescaler
+  // REF timeout: A's periods without a REF rise
 
-  logic       prescale_clk;
-  logic [3:0] prescale;
-  logic       tick_clk;
+  // A runs on its own comparators when REF stops, so its rises time the wait
+  // at about 2 MHz and no clock-rate prescaler is needed. The flops run on A's
+  // fall, half a period away from REF's rise in lock.
   logic [1:0] ref_sync;
-  logic       armed;
-  logic       timer_clear;
-  logic [TIMER_BITS-1:0] timer_down;
+  logic [TIMER_BITS-1:0] a_periods;
 
-  // Run the prescaler only while waiting outside the window.
-  nyarc_clock_gate gate_prescale (
-    .clk(clk), .enable(running & ~window), .gclk(prescale_clk)
-  );
-
-  nyarc_ripple_counter #(.WIDTH(4)) count_prescale (
-    .clk(prescale_clk), .enable(1'b1), .clear(!running), .count(prescale)
-  );
-
-  // Take the tick from the counters in the window. Exactly one of them is
-  // clocked every cycle, so bit 3 of the pair toggles about every 8 clocks.
-  assign tick_clk = window ? high_down[3] ^ low_down[3] : prescale[3];
-
-  // Synchronize REF's toggle and clear the timer for one whole tick after
-  // each REF rise and after en rises. These flops run on the tick's fall, half
-  // a tick away from the timer's counting edge, so the asynchronous clear
-  // never releases near a count.
-  always_ff @(negedge tick_clk or negedge running)
+  always_ff @(negedge out_a or negedge running)
     if (!running) begin
-      ref_sync    <= '0;
-      armed       <= 1'b0;
-      timer_clear <= 1'b1;
+      // start as if REF had just risen, so the wait is as long from en
+      ref_sync  <= 2'b01;
+      a_periods <= '0;
+      timed_out <= 1'b0;
     end else begin
-      ref_sync    <= {ref_sync[0], ref_toggle};
-      armed       <= 1'b1;
-      timer_clear <= !armed || ref_sync[0] != ref_sync[1];
+      ref_sync <= {ref_sync[0], ref_toggle};
+      if (ref_sync[0] != ref_sync[1])
+        a_periods <= '0;
+      else if (a_periods != TIMER_BITS'(TIMEOUT_PERIODS))
+        a_periods <= a_periods + 1'b1;
+      timed_out <= a_periods == TIMER_BITS'(TIMEOUT_PERIODS);
     end
-
-  nyarc_ripple_counter #(.WIDTH(TIMER_BITS)) count_timer (
-    .clk(tick_clk),
-    .enable(timer_down != 7'(TIMER_END)),
-    .clear(timer_clear),
-    .count(timer_down)
-  );
-
-  // Register the timeout, so that en and the control gate see a clean edge
-  // rather than a decode of the ripple timer.
-  always_ff @(negedge tick_clk or negedge running)
-    if (!running) timed_out <= 1'b0;
-    else          timed_out <= timer_down == 7'(TIMER_END);
 
   // ---------------------------------------------------------------------
   // Control domain: start, window end, timeout and the division
@@ -217,8 +188,8 @@ module nyarc_ctrl (
 
   nyarc_clock_gate gate_control (
     .clk(clk),
-    .enable((start & !running & !halted) | (halted & !start) | (done_toggle != done_seen) |
-            dividing | timed_out | (timeout_sync != 2'b00)),
+    .enable((start & !running & !halted) | (halted & !start) | (running & !start) |
+            (done_toggle != done_seen) | dividing | timed_out | (timeout_sync != 2'b00)),
     .gclk(control_clk)
   );
 
@@ -302,7 +273,7 @@ module nyarc_ctrl (
               valid   <= 1'b1;
               step    <= '0;
               reading <= 1'b0;
-              hold    <= running;
+              hold    <= running && start_sync[1];
             end
             default: begin
               remainder <= {fits ? trial[16:0] : remainder[16:0], 1'b0};
@@ -313,6 +284,13 @@ module nyarc_ctrl (
       end else if (!running && !halted && start_sync[1]) begin
         running <= 1'b1;
         hold    <= 1'b1;
+      end
+
+      // End the conversion when start falls, so that a stopped A cannot hang
+      // the logic. A division under way completes and keeps the counters.
+      if (running && !start_sync[1] && !timeout_sync[1] && !done_event) begin
+        running <= 1'b0;
+        if (!dividing) hold <= 1'b0;
       end
 
       // wait for start low after a timeout

@@ -216,3 +216,39 @@ def test_noise_figures_and_garbled_spectrum(tmp_path, capsys):
     (tmp_path / "noise.txt").unlink()
     with pytest.raises(measure.MeasureError, match="no noise spectrum"):
         post.noise(tmp_path, VDD)
+
+
+def test_cpu_rate_sums_every_transient():
+    log = ("simulated_us = 4\nTotal analysis time (seconds) = 100\n"
+           "simulated_us = 6\nTotal analysis time (seconds) = 300\n")
+    assert measure.cpu_rate(log) == pytest.approx(40.0)
+    assert measure.cpu_rate("simulated_us = 2\nTotal analysis time (seconds) = 50\n") == pytest.approx(25.0)
+
+
+def test_cpu_rate_garbled_or_missing():
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.cpu_rate("simulated_us = many\nTotal analysis time (seconds) = 1\n")
+    with pytest.raises(measure.MeasureError, match="analysis times"):
+        measure.cpu_rate("simulated_us = 3\n")
+    with pytest.raises(measure.MeasureError, match="analysis times"):
+        measure.cpu_rate("")
+
+
+def test_lock_point_at_zero_and_full_scale():
+    zero = core_run.lock_point(0.0)
+    assert zero["ref"] == ("c1", 0.5)
+    assert zero["a"][0] == "c1" and zero["a"][1] == pytest.approx((2.1 - 0.85 * 2.0) / 3, abs=1e-9)
+    assert zero["b"][0] == "c2" and zero["b"][1] == pytest.approx(0.85 * 1.0 / 3, abs=1e-9)
+    high = core_run.lock_point(0.04)
+    assert high["a"][0] == "c1" and high["a"][1] == pytest.approx(0.37222, abs=1e-4)
+    low = core_run.lock_point(-0.04)
+    assert low["a"][0] == "c2" and low["a"][1] == pytest.approx(0.91667, abs=1e-4)
+    assert low["b"][1] == pytest.approx(0.42222, abs=1e-4) and high["b"][1] == pytest.approx(0.16667, abs=1e-4)
+
+
+def test_lock_point_trim_slows_the_chosen_oscillator():
+    plain = core_run.lock_point(0.0)
+    on_a = core_run.lock_point(0.0, sign=0, steps=14)
+    on_b = core_run.lock_point(0.0, sign=1, steps=14)
+    assert on_a["b"] == plain["b"] and on_a["a"][1] < plain["a"][1]
+    assert on_b["a"] == plain["a"] and on_b["b"][1] < plain["b"][1]

@@ -5,8 +5,8 @@ module tb_nyarc_ctrl;
 
   localparam real CLOCK_NS = 3.90625;
   localparam int  TIMEOUT_CLOCKS = 1024;
-  // the REF synchronizer puts the timeout 65 to 66 ticks after the last rise
-  localparam int  TIMEOUT_MARGIN = 40;
+  // A times the wait, about 8.6 of its own periods after REF's last rise
+  localparam int  TIMEOUT_PERIODS = 10;
   localparam int  SAMPLING_CODES = 8;
 
   logic clk = 0, rst_n = 1, start = 0;
@@ -29,14 +29,19 @@ module tb_nyarc_ctrl;
   int  slip_a_period = -1;      // REF period index given an extra A rise
   int  slip_b_period = -1;
   int  stop_period = -1;        // REF stops after this many rises
+  real free_clocks = 140.0;     // A's own period once REF stops
+  bit  a_stops = 0;             // A stops with REF instead of running on
   int  ref_rises = 0;
+  int  en_falls = 0;
   realtime last_ref_rise;
   int  failures = 0;
 
   // REF, A and B: REF runs while en is high, and each period stretches by the
   // dither bits (about 1/4 and 1/2 clock), with A and B at fixed fractions
   always begin
+    int falls;
     wait (en);
+    falls = en_falls;
     #(200.0);
     while (en && ref_rises != stop_period) begin
       real period_ns;
@@ -52,7 +57,18 @@ module tb_nyarc_ctrl;
       #(period_ns / 2);
     end
     ref_out = 0;
-    wait (!en);
+
+    // A runs on alone at its own period unless it stops too
+    if (en_falls == falls && !a_stops) begin
+      #(lag_a * period_clocks * CLOCK_NS);
+      while (en_falls == falls) begin
+        out_a = 1;
+        #(free_clocks * CLOCK_NS / 2);
+        out_a = 0;
+        #(free_clocks * CLOCK_NS / 2);
+      end
+    end
+    wait (en_falls != falls);
   end
 
   task automatic pulse_a(real period_ns, real at, bit extra);
@@ -85,6 +101,7 @@ module tb_nyarc_ctrl;
   always @(posedge out_a) phase = 1;
   always @(posedge out_b) phase = 0;
   always @(negedge en) begin
+    en_falls++;
     phase = 0;
     out_a = 0;
     out_b = 0;
@@ -147,6 +164,7 @@ module tb_nyarc_ctrl;
     slip_a_period = -1;
     slip_b_period = -1;
     stop_period = -1;
+    a_stops = 0;
     ref_rises = 0;
     dither_high0 = 0;
     reference_high = 0;
@@ -154,18 +172,20 @@ module tb_nyarc_ctrl;
     dither_high1 = 0;
   endtask
 
-  // run one conversion from start and wait for its result
+  // Run one conversion and wait for its result. start is held until the
+  // window ends and then dropped, which ends the next conversion at once.
   task automatic convert(output int result, output bit result_error);
     start = 1;
     @(posedge busy);
+    @(posedge dut.reading);
     start = 0;
-    if (valid) @(negedge valid);
     @(posedge valid);
     result = code;
     result_error = error;
     wait (!busy);
     repeat (20) @(posedge clk);
     ref_rises = 0;
+    have_window_start = 0;
   endtask
 
   task automatic ratio_case(real period, real high_fraction);
@@ -237,30 +257,24 @@ module tb_nyarc_ctrl;
     convert(result, result_error);
     check(result_error, $sformatf("error set with code %0d", result));
 
-    // dither start states of the completed conversions so far
-    check(window_starts >= 8 && window_start_misses == 0,
-          $sformatf("%0d successive windows start 33 LFSR states apart (%0d misses)",
-                    window_starts, window_start_misses));
-
-    // REF stops in the window
+    // REF stops in the window and A runs on alone
     configure(128.4, 0.5);
     stop_period = 50;
-    $display("REF stopped after 50 rises");
+    $display("REF stopped after 50 rises, A running on at %.1f clocks a period", free_clocks);
     start = 1;
     wait (ref_rises == 50);
     @(negedge ref_out);
     wait (!en);
     stop_time = $realtime;
-    start = 0;
-    check((stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_CLOCKS + TIMEOUT_MARGIN &&
-          (stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS,
+    check((stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS &&
+          (stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_PERIODS * free_clocks,
           $sformatf("en low %.1f clocks after the last REF rise", (stop_time - last_ref_rise) / CLOCK_NS));
     repeat (16) @(posedge clk);
-    check(error && !valid && !busy, "error set, valid and busy low");
-    have_window_start = 0;
+    check(error && !valid && !busy, "error set, valid and busy low while start is high");
+    start = 0;
     repeat (40) @(posedge clk);
 
-    // REF never starts: the prescaler times the wait
+    // REF never starts, A runs
     configure(128.4, 0.5);
     stop_period = 0;
     $display("REF never starts");
@@ -268,17 +282,68 @@ module tb_nyarc_ctrl;
     @(posedge en);
     stop_time = $realtime;
     wait (!en);
-    check(($realtime - stop_time) / CLOCK_NS <= TIMEOUT_CLOCKS + TIMEOUT_MARGIN &&
-          ($realtime - stop_time) / CLOCK_NS >= TIMEOUT_CLOCKS,
+    check(($realtime - stop_time) / CLOCK_NS >= TIMEOUT_CLOCKS &&
+          ($realtime - stop_time) / CLOCK_NS <= TIMEOUT_PERIODS * free_clocks,
           $sformatf("en low %.1f clocks after it rose", ($realtime - stop_time) / CLOCK_NS));
-    start = 0;
     repeat (16) @(posedge clk);
     check(error && !valid && !busy, "error set, valid and busy low");
+    start = 0;
     repeat (40) @(posedge clk);
+
+    // a good conversion after the timeouts clears error
+    ratio_case(128.4, 0.5);
+
+    // start falls in the window
+    configure(128.4, 0.5);
+    $display("start falls in the window");
+    begin
+      int held_code;
+      bit held_valid, held_error;
+      held_code = code;
+      held_valid = valid;
+      held_error = error;
+      start = 1;
+      wait (ref_rises == 60);
+      start = 0;
+      stop_time = $realtime;
+      wait (!en);
+      check(($realtime - stop_time) / CLOCK_NS <= 4,
+            $sformatf("en low %.1f clocks after start fell", ($realtime - stop_time) / CLOCK_NS));
+      repeat (8) @(posedge clk);
+      check(!busy && valid == held_valid && code == held_code && error == held_error,
+            "busy low, last code, valid and error held");
+      check(dut.high_down == 0 && dut.low_down == 0 && dut.down_a == 0 && dut.down_b == 0,
+            "counters cleared");
+    end
+    repeat (40) @(posedge clk);
+
+    // REF and A both stop: only start falling ends the conversion
+    configure(128.4, 0.5);
+    stop_period = 40;
+    a_stops = 1;
+    $display("REF and A stop after 40 rises");
+    start = 1;
+    wait (ref_rises == 40);
+    @(negedge ref_out);
+    repeat (4 * TIMEOUT_CLOCKS) @(posedge clk);
+    check(en && busy, "en and busy still high with no edge to time out on");
+    start = 0;
+    stop_time = $realtime;
+    wait (!en);
+    check(($realtime - stop_time) / CLOCK_NS <= 4,
+          $sformatf("en low %.1f clocks after start fell", ($realtime - stop_time) / CLOCK_NS));
+    repeat (8) @(posedge clk);
+    check(!busy, "busy low");
+    repeat (40) @(posedge clk);
+
+    // a good conversion after the aborted ones
+    ratio_case(128.4, 0.6);
 
     // start held high: back-to-back conversions
     configure(128.4, 0.4);
     $display("start held high");
+    window_starts = 0;
+    window_start_misses = 0;
     start = 1;
     for (int k = 0; k < 3; k++) begin
       @(negedge valid);
@@ -291,7 +356,9 @@ module tb_nyarc_ctrl;
     start = 0;
     wait (!busy);
     check(!en, "en low after start falls");
-    check(window_start_misses == 0, "back-to-back windows start 33 LFSR states apart");
+    check(window_starts >= 2 && window_start_misses == 0,
+          $sformatf("%0d back-to-back windows start 33 LFSR states apart (%0d misses)",
+                    window_starts, window_start_misses));
 
     if (failures == 0) $display("ALL CHECKS PASSED");
     else $display("%0d CHECKS FAILED", failures);

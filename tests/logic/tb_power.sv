@@ -35,6 +35,10 @@ module tb_power;
     end
   end
 
+  // drop start once the window has ended at the 96th REF rise
+  int ref_rises = 0;
+  always @(posedge ref_out) ref_rises++;
+
   always @(posedge out_a) phase = 1;
   always @(posedge out_b) phase = 0;
 
@@ -51,7 +55,7 @@ module tb_power;
     $dumpvars(0, dut);
     started = $realtime;
     start = 1;
-    @(posedge busy);
+    wait (ref_rises == 96);
     #(100.0) start = 0;
     @(posedge valid);
     wait (!busy);
