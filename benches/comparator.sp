@@ -23,12 +23,12 @@ xen en vdd 0 bench_en ton=20n
 
 * timing capacitors, 3 units each
 .subckt bench_caps c1 c2 vss
-xc1_1 c1 vss cap_cmim w=14.78u l=14.78u
-xc1_2 c1 vss cap_cmim w=14.78u l=14.78u
-xc1_3 c1 vss cap_cmim w=14.78u l=14.78u
-xc2_1 c2 vss cap_cmim w=14.78u l=14.78u
-xc2_2 c2 vss cap_cmim w=14.78u l=14.78u
-xc2_3 c2 vss cap_cmim w=14.78u l=14.78u
+xc1_1 c1 vss cap_cmim w=14.23u l=14.23u
+xc1_2 c1 vss cap_cmim w=14.23u l=14.23u
+xc1_3 c1 vss cap_cmim w=14.23u l=14.23u
+xc2_1 c2 vss cap_cmim w=14.23u l=14.23u
+xc2_2 c2 vss cap_cmim w=14.23u l=14.23u
+xc2_3 c2 vss cap_cmim w=14.23u l=14.23u
 .ends bench_caps
 
 * charge sources of 3, 5, 9 and 14 units

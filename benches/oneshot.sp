@@ -44,8 +44,8 @@ xrefload refl ref vdd 0 sg13g2_buf_1
 
 * one-shot and its timing units
 xos vdda vdd 0 vbp vbpc vt en vddok ref cua cub inja injb nyarc_oneshot
-xcua cua 0 cap_cmim w=14.78u l=14.78u
-xcub cub 0 cap_cmim w=14.78u l=14.78u
+xcua cua 0 cap_cmim w=14.23u l=14.23u
+xcub cub 0 cap_cmim w=14.23u l=14.23u
 
 * target nodes
 vtga inja 0 pwl(0 0.6 1000n 0.6 1020n 1.0)

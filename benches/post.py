@@ -61,10 +61,22 @@ def acquire(folder, vdd):
     print(f"lock_periods = {periods}")
 
 
+def mean_level(wave, name, start, end, points=20):
+    """Mean of a waveform over a span, from evenly spaced samples."""
+    return sum(measure.level_at(wave["time"], wave[name], start + (end - start) * k / (points - 1))
+               for k in range(points)) / points
+
+
 def startup_time(wave, vdd, rails_up):
     """Time from the last rail's arrival until V_T is within 1% of its final value and all three oscillators have risen three times."""
     vt = wave["vt"]
     final = vt[-1]
+
+    # a V_T still moving at the end has no final value to settle to
+    end = wave["time"][-1]
+    drift = mean_level(wave, "vt", end - 0.6e-6, end) - mean_level(wave, "vt", end - 1.6e-6, end - 1.0e-6)
+    if abs(drift) > 0.001 * abs(final):
+        raise measure.MeasureError(f"V_T still moves {drift * 1e3:.2f} mV a microsecond at the end of the run")
     settled = rails_up
     for when, value in zip(wave["time"], vt):
         if when >= rails_up and abs(value - final) > 0.01 * final:
@@ -78,13 +90,29 @@ def startup_time(wave, vdd, rails_up):
     return max(settled, running) - rails_up
 
 
+# lv devices that face the vdda side: capacitors and charge nodes, comparator sinks, the one-shot's diodes
+LV_NODES = ["c1r", "c2r", "inja", "c2a", "injb", "c2b", "cua", "ir", "ia", "ib",
+            "ref1", "ref2", "a1", "a2", "b1", "b2", "oneshot0", "oneshot1"]
+STARTUP_SIGNALS = ["vt", "ref", "out_a", "out_b", "en", "vr"] + LV_NODES[:10] + ["ip"] + LV_NODES[10:]
+
+
+def peak(wave, names):
+    """The highest value of any of the named waveforms, with its name."""
+    return max((max(wave[name]), name) for name in names)
+
+
 def startup(folder, vdd):
-    """Worst start-up time over both supply orders."""
+    """Worst start-up time over both supply orders, and the peaks on lv devices and of the unit current."""
     worst = 0.0
     for order in ("vdda_first", "vdd_first"):
-        wave = measure.read_wrdata(folder / f"startup_{order}.txt", ["vt", "ref", "out_a", "out_b", "en"])
+        wave = measure.read_wrdata(folder / f"startup_{order}.txt", STARTUP_SIGNALS)
         seconds = startup_time(wave, vdd, STARTUP_RAILS_UP)
+        level, name = peak(wave, LV_NODES)
         print(f"settle_{order}_us = {seconds * 1e6:.3f}")
+        print(f"lv_peak_{order}_v = {level:.4f}")
+        print(f"highest lv node with {order.replace('_', ' ')}: {name}")
+        print(f"unit_peak_{order} = {max(wave['vr']) / wave['vr'][-1]:.4f}")
+        print(f"bank_peak_{order}_v = {max(wave['ip']):.4f}")
         worst = max(worst, seconds)
     print(f"settle_us = {worst * 1e6:.3f}")
 

@@ -58,7 +58,7 @@ def devices():
 
     # V_T decoupling and Miller capacitor, 1.5 fF/um2
     side_vt = grid((1.8e-12 / 1.5e-3) ** 0.5, 1e-6)
-    rows += [(f"xcvt{i}", {"w": um(side_vt), "l": um(side_vt)}) for i in range(2)]
+    rows += [("xcvt0", {"w": um(side_vt), "l": um(side_vt)})]
     side_cc = grid((2.5e-12 / 1.5e-3) ** 0.5, 1e-6)
     rows += [("xcc", {"w": um(side_cc), "l": um(side_cc)})]
 

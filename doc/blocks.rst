@@ -25,8 +25,10 @@ A two-stage Miller op-amp forces ``vref`` across R_B (5 rppd segments of
 25 kOhm) through a 5-unit PMOS source, so a unit carries 0.8 uA. Every current
 source in the macro copies this unit from ``vbp`` and ``vbpc``. V_T is a
 2-unit copy into R_T (25 of the same segments), so V_T = 1.6 uA x 625 kOhm =
-1.0 V and follows the segments' spread together with R_B. Two 1.8 pF units
-decouple ``vt``, which gives it a time constant of about 2.3 us.
+1.0 V and follows the segments' spread together with R_B. One 1.8 pF unit
+decouples ``vt``, which gives it a time constant of about 1.15 us. Two units
+held the kicks lower but left ``vt`` 9 to 14 us from its value after a ``vdda``
+ramp.
 
 ``vbp`` rides ``vdda`` while the rail ramps. A 2 pF capacitor from ``vbp`` to
 ``vdda`` pulls the line up with the rail. A slew aid, a copy of 0.6 of the
@@ -41,12 +43,12 @@ is above about 0.8 V (fast_hot) to 1.2 V (slow_cold). The start-up pulls
 against two long NMOS in series, one gated by ``vdd`` and one by a sense node
 that sits two PMOS diodes under ``vdda``.
 
-========================= ======== ======== ========
+========================== ======== ========= ========
 Trip of ``vddok`` (rising) typ      slow_cold fast_hot
-========================= ======== ======== ========
-``vdda``, with ``vdd`` up  2.52 V   2.76 V   2.14 V
-``vdd``, with ``vdda`` up  0.90 V   0.98 V   0.80 V
-========================= ======== ======== ========
+========================== ======== ========= ========
+``vdda``, with ``vdd`` up  2.52 V   2.76 V    2.14 V
+``vdd``, with ``vdda`` up  0.90 V   0.98 V    0.80 V
+========================== ======== ========= ========
 
 ``vddok`` falls again at ``vdd`` = 0.86, 0.95 and 0.75 V. The figures come from
 a slow ramp of the bias alone (``benches/biastrip.sp``). Note that the detector
@@ -56,20 +58,21 @@ flows then.
 
 With ``vdda`` ramped from 0 to its value in 2 us, ``vdd`` up and ``en`` low, the
 whole analog top loading the lines and one extra unit reading the current
-(``benches/biasramp.sp``), the peaks against the values at 20 us are:
+(``benches/biasramp.sp``, ``signoff sim signoff/nyarc.toml biasramp``), the
+peaks against the values at 20 us are:
 
 ============================ ======== ========= ========
 Ramp of ``vdda`` in 2 us     typ      slow_cold fast_hot
 ============================ ======== ========= ========
-Unit current, peak/settled   1.90     1.00      1.65
-``vt`` peak/settled          1.00     1.00      1.00
-R_B voltage peak             0.94 V   0.50 V    0.82 V
-Comparator diode load peak   0.49 V   0.51 V    0.42 V
-``vt`` within 1%, after ramp 11.5 us  13.6 us   9.3 us
+Unit current, peak/settled   1.98     1.00      1.69
+``vt`` peak/settled          1.00     1.00      1.07
+R_B voltage peak             0.98 V   0.50 V    0.84 V
+REF comparator sink peak     0.55 V   0.59 V    0.53 V
+``vt`` within 1%, after ramp 8.0 us   9.5 us    7.1 us
 ============================ ======== ========= ========
 
-``vt`` is slow to settle because of its 2.3 us time constant, so the start-up
-row needs checking again on the whole circuit.
+``vt`` settles more slowly than its own time constant, because the unit
+current itself takes several microseconds to settle after the ramp.
 
 ========= ===== ============================================================
 Port      Dir   Function
@@ -274,7 +277,7 @@ the step.
 Port                       Function
 ========================== ==================================================
 vdd, vss                   rails, bottom plates, dummies
-c1r, c2r, c1a, c2a, c1b,   3 C_u each, C_u = 0.33 pF
+c1r, c2r, c1a, c2a, c1b,   3 C_u each, C_u = 0.306 pF
 c2b
 cua, cub                   1 C_u each (one-shot)
 dth0, dth1                 dither bits; high adds about 2 fF (bit 0) and

@@ -26,19 +26,18 @@ Findings on the plan
      - Balanced pseudo-random dither on REF's capacitors; typical T_L set
        away from a whole clock count.
      - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)),
-       the code with dither on, ``exact_code`` and ``count_residue``, but
-       has no figure yet (the whole circuit stops in ngspice, see
-       doc/failures/whole-circuit-timestep.rst). The logic bench at
-       commensurate periods is not built yet (pending).
+       the code with dither on, ``exact_code`` and ``count_residue``; its
+       runs at typical are recorded in the README, and CI does not run them
+       to the end (pending). The logic bench at commensurate periods is not
+       built yet (pending).
    * - R2
      - The 256 MHz logic was left out of the 125 uA budget.
      - serious
      - Clock gated outside the window, wait counted in REF's domain, I_P
        switched only for the pulse.
-     - The current bench prints ``transistors_ua``, ``logic_ua`` (from the
-       synthesised netlist and a simulated conversion) and ``total_ua``; it
-       has no figure yet, as the whole circuit stops in ngspice. ``make
-       power`` gives the logic's 79.9 uA.
+     - Row ``supply_current``: the current bench prints ``transistors_ua``,
+       ``logic_ua`` (from the synthesised netlist and a simulated
+       conversion) and ``total_ua``.
    * - R3
      - The trim slows one oscillator only, and a large trim takes it out of
        its lock window at full scale.
@@ -73,15 +72,15 @@ Findings on the plan
      - serious
      - vdd-good detector diverts the charge currents and I_P; sg13_hv
        switches; reset-dominant latches.
-     - The startup bench ramps vdda first and vdd first, with ``en`` from the
-       logic after ``rst_n``; it has no figure yet (pending).
+     - Row ``startup``: the startup bench ramps vdda first and vdd first,
+       with ``en`` from the logic after ``rst_n``.
    * - R7
      - Beyond about 53 mV an oscillator slips and the code jumps with valid
        set; a stopped REF hangs the logic.
      - serious
      - ``error`` output with slip count and REF time-out.
      - The logic's own test covers slips and a stopped REF; the transistor
-       run at +60 mV is not recorded yet (pending).
+       run at +60 mV is recorded in the README.
    * - R8
      - The offset list left out A's and B's comparators and counted REF's
        duty from one comparator.
@@ -185,16 +184,17 @@ ngspice runs of REF at the three corners.
        0.86 clock, so both bits together move T_L by 0.99 clock, close to
        the one-clock case that C1 removed.
      - serious
-     - Open: the cause (the switched units' floating plates or the switches'
-       leakage at 125 C) is not found yet.
+     - The switched plates floated when off. A plate that is off is now tied
+       to its own capacitor (F8 below).
      - The osc bench prints ``step_d0_clocks`` and ``step_d1_clocks`` at
-       every corner; listed in signoff/pending.
+       every corner (0.18 and 0.41 clock at fast_hot).
    * - D4
      - Outside the change: the first logic drew 199 uA against its 40 uA
        share.
      - serious
      - Counting redesigned with gated ripple counters (see below).
-     - The current bench; the logic still draws about 70 uA (pending).
+     - The current bench; the logic draws 53.5 uA by ``make power``
+       against its 40 uA share (pending).
 
 Review of the gated counting
 ----------------------------
@@ -249,3 +249,198 @@ The phase-edge hazard at the gates (at most one count an edge), the window
 alignment with REF's rises, the A and B rise counts, reset, start and REF-stop
 sequences, the division's arithmetic and the dither's balance were worked
 through and came out sound.
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was worked through with the plan, and the whole
+circuit's transient was measured for why it stopped and where its CPU time
+went. The fixes below changed the plan: every switch that acts each period
+moved to the 1.2 V side and the one-shot's banks stay on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every whole-circuit transient stopped with "timestep too small" within
+       a few microseconds: Newton ran away on a latch, level-shifter or
+       one-shot switch flip, and PSP returned NaN. The phase latch's clear was
+       a 148 ps runt and the one-shot's first clear after ``en`` 0.56 ns at
+       fast_hot.
+     - serious
+     - ``chgtol=1e-15`` in signoff/nyarc.toml; every per-period switch on the
+       1.2 V side with no level shifter; static latches of lv devices in the
+       oscillators, the one-shot and the phase latch; no asynchronous pulse
+       under 1 ns at fast_hot (doc/failures/whole-circuit-timestep.rst).
+     - The convert bench at every corner in CI; the command benches rerun a
+       stopped transient once with a 1 ns step and print ``reruns``; rows
+       ``osc_latch_pulse``, ``oneshot_async_pulse`` and
+       ``phase_latch_pulse``.
+   * - F2
+     - The convert deck cost 83 s of CPU a simulated microsecond, about seven
+       times the budget.
+     - serious
+     - Custom latches in place of kit cells (450 MOS down to about 370 with
+       the logic's buffers), ``xtrtol=7``, ``chgtol=1e-15`` in place of
+       1e-16, benches without the logic started at the computed lock point.
+     - Every whole-circuit bench prints ``cpu_s_per_us``; the README's CI
+       table gives each bench's share. The 40 s a microsecond aim is missed
+       (about 70 to 80), which is why some whole-circuit rows do not run to
+       the end in CI (signoff/pending).
+   * - F3
+     - Supply current 131 uA against 125: the logic drew 79.9 uA, 17.8 of it
+       in the clk-rate prescaler of the REF time-out.
+     - serious
+     - The time-out counts A's falls, the prescaler is gone, ``start`` falling
+       ends a conversion; V_T from 2 units into 25 segments. The logic draws
+       53.3 uA (``make power``).
+     - Row ``supply_current`` (current bench, transistors plus logic); the
+       logic's own testbench stops REF and drops ``start`` in the window.
+   * - F4
+     - The one-shot's banks sat in triode between pulses, and every pulse
+       edge kicked vbp, vbpc and vt, so k_P,eff was 1.91 and the span about
+       6.5% low.
+     - serious
+     - One I_P bank and one timing bank, never off, steered by source-coupled
+       hv PMOS between A's C1, B's C1 and a dump. Kicks 0.13, 9.1 and 0.08 mV
+       on vbp, vbpc and vt, k_P,eff 1.812 at typical.
+     - The oneshot bench on nyarc_bias with its real loads: rows
+       ``oneshot_pulse_ratio`` and ``oneshot_bias_kick``; the span rows.
+   * - F5
+     - The comparator's trip point had a sigma of 10.2 mV, so the untrimmed
+       offset sigma was 3.2% of span.
+     - serious
+     - No signal mirror: the pair drains against a long sink of half the
+       tail, with area in the pair and the sink. Sigma 1.62 mV over 30
+       samples.
+     - Row ``comparator_offset`` (cmpmismatch bench, 30 samples at typical);
+       ``offset_trimmed`` and ``trim_range`` with mismatch (signoff/pending).
+   * - F6
+     - With vdda ramping in 2 us every unit current reached six times its
+       value, vt 3.2 V, and an lv diode load 1.39 V at slow_cold.
+     - serious
+     - A capacitor from vbp to vdda, a slew aid into the first stage and a
+       clamp of the second stage. Unit current peaks at 1.98 times its value
+       at typical.
+     - Rows ``bias_ramp_overshoot`` and ``bias_ramp_lv_peak`` (biasramp
+       bench); ``opamp_stability`` again; the startup bench prints lv and
+       unit-current peaks in both supply orders.
+   * - F7
+     - The current bench's vdd source also fed the bench's own buffers.
+     - minor
+     - The bench's buffers and ties have a rail of their own (``vddb``).
+     - Row ``supply_current``.
+   * - F8
+     - At fast_hot the dither steps were 0.13 and 0.86 clock, because the
+       switched plates floated when off.
+     - minor
+     - A plate that is off is tied to its own capacitor, so both states are
+       driven.
+     - Rows ``dither_step_low`` and ``dither_step_high`` at every corner.
+
+Review of the change to 1.2 V-side switching
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Make-before-break at the pulse start joins A's C1 and the dump, and
+       the charge lost follows C1's voltage at the pulse start (about 0.9% of
+       gain at +40 mV).
+     - serious
+     - The I_P switches are source-coupled hv PMOS whose common source sits
+       near 1.5 V whichever branch is on, so no charge that depends on C1's
+       voltage is shared. The dump opens a gate delay before a channel's
+       switch closes.
+     - Row ``oneshot_charge_share`` (0.02% at typical); the span rows.
+   * - G2
+     - With vdda up and vdd absent, the always-on banks had no path but into
+       C1 and C_u through unpowered lv gates.
+     - serious
+     - An hv inverter makes vddok's complement, and hv NMOS hold the I_P
+       node and C_u at vss while vddok is low; vddok also waits for vdda.
+     - Row ``vddok_vdda_trip``; the startup bench prints the peaks of every
+       capacitor, C_u and the I_P node in both supply orders.
+
+Review of the rebuilt blocks
+----------------------------
+
+The blocks were rebuilt for F1 to F8 and G1 and G2, and some of the rebuild
+departs from the plan: one C_u and one timing comparator serve both one-shot
+channels, the I_P node sits near 1.5 V, C_u is 0.306 pF, the comparator has no
+signal mirror, and the REF time-out counts A's periods. A reader who had no
+part in the change worked it through by reading and arithmetic, with Icarus
+runs of the logic, and ran no ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - With two 1.8 pF units on 625 kOhm, ``vt`` settled within 1% only 11.5
+       to 13.6 us after a ``vdda`` ramp, so the startup row (10 us) was
+       missed, and the startup bench compared ``vt`` with its last sample,
+       which was still moving, so it could not see the miss.
+     - serious
+     - One decoupling unit (``vt`` within 1% 7.1 to 9.5 us after the ramp,
+       biasramp bench). The startup bench runs 11 us past the last rail and
+       fails when ``vt`` still moves by more than 0.1% a microsecond at the
+       end.
+     - The startup bench at every corner in CI; a test of the measure on an
+       exponential that has not settled.
+   * - H2
+     - A count of units gives about 123 uA at typical with the logic's
+       53.3 uA, before switching, so the supply row has no margin.
+     - serious
+     - Measured, not changed: see the current bench's figures in the README.
+     - Row ``supply_current`` (current bench in CI).
+   * - H3
+     - A ``start`` that falls 1 to 8 ns before the window's last REF rise
+       gave a result with code 8191 and ``error`` set from cleared counters,
+       and the last good result was lost.
+     - minor
+     - The division starts only while ``hold`` is high, so a window end that
+       comes after ``start`` fell is only acknowledged.
+     - The logic's testbench sweeps the fall from 12 ns before to 12 ns after
+       the 96th REF rise (tests/test_logic.py); the old logic fails six of
+       those cases.
+   * - H4
+     - At fast_hot and +40 mV A runs free at about 114 clocks, so 8 of its
+       periods are close to 1,024 clocks, and at 111 clocks under it.
+     - minor
+     - The time-out counts one more of A's periods (about 1,140 clocks in
+       that case).
+     - Testbench case with REF at 108.7 and A at 114.3 clocks (1,090 clocks).
+   * - H5
+     - ``xtrtol=7`` and ``chgtol=1e-15`` were set without a conversion that
+       shows they move no code.
+     - minor
+     - Recorded runs: span codes at chgtol 1e-15 against 1e-16 at every
+       corner, and one conversion at typical at xtrtol 1 against 7 (README).
+     - Runs outside CI, recorded in the README.
+
+Worked through and found sound: the one-shot's sequence and its shared C_u,
+the I_P steering's headroom and charge share, the lock window with the
+measured t_p at every corner, the 2 t_d/T_L gain term (-0.72% and +0.37%
+against typical), ``vt`` ripple from the comparator tails (about a third of a
+code), the oscillator latch with both comparators tripped or a rail absent,
+the dither plates' charge error, the logic's synchronizer on A's fall, and the
+window's count range (about 6,960 to 9,860 clocks).

@@ -68,7 +68,7 @@ cleared, so a counter that wraps past 32,767 is still flagged. If one
 oscillator slipped, the code shows the side it went to: more A rises than B
 rises gives 8191, fewer gives 0.
 
-When REF stops while A still runs, ``en`` falls after 8 to 9 of A's periods
+When REF stops while A still runs, ``en`` falls after 9 to 10 of A's periods
 without a REF rise (at least 1,024 clocks), ``error`` is set and ``valid`` is
 cleared, and ``code`` keeps the last result. The logic then waits for
 ``start`` to go low before it accepts a new request.
@@ -107,7 +107,7 @@ REF fall         ``ref`` falling               A's window
 A, B             ``out_a``, ``out_b``          rise counters
 high, low        ``clk`` through lgcp gates    15-bit ripple counters
 counter top bit  bit 14 falling                overflow flags
-A falling       ``out_a`` falling             REF synchronizer, timeout
+A falling        ``out_a`` falling             REF synchronizer, timeout
                                                counter and flag
 control          ``clk`` through an lgcp gate  start, window end, timeout,
                                                division, result
@@ -124,19 +124,26 @@ at its own period on its own comparators, so its edges keep coming at about
 2 MHz and no clock-rate prescaler is needed. ``ref`` toggles a flop at every
 REF rise. On each fall of ``out_a``, two flops synchronize the toggle and a
 3-bit counter counts A's periods. The counter is cleared whenever the
-synchronized toggle changes and stops at 6, and a flop then raises
+synchronized toggle changes and stops at 7, and a flop then raises
 ``timed_out``, which drops ``en`` ahead of the control clock. The control
 domain then sets ``error``. A falls about half a period after REF rises in
 lock, so the flops never sample near a REF edge.
 
-The timeout lands on A's eighth or ninth fall after the last REF rise. At
-A's free-running period (about 1.15 REF periods at typical) that is about
-1,300 clocks. It stays above 1,024 clocks as long as A's own period is at
-least 0.94 of REF's, which holds over the input range because A's charge
-current stays below REF's. When REF never starts, the synchronizer
-starts as if REF had just risen, so the wait from ``en`` is as long. In the
-testbench A runs on at 140 clocks a period, and the timeout came 1,240 clocks
-after the last REF rise and 1,263 clocks after ``en`` rose.
+The timeout lands on A's ninth or tenth fall after the last REF rise, which is
+at least eight of A's own periods. At fast_hot and +40 mV A runs free at about
+114 clocks a period, and the timeout then comes after about 1,140 clocks. A's
+charge current stays below REF's over the input range, so its free period is
+longer than REF's and the timeout is never shorter than eight REF periods.
+When REF never starts, the synchronizer starts as if REF had just risen, so
+the wait from ``en`` is as long. In the logic's testbench (tests/test_logic.py)
+A runs on at 140 clocks a period, and the timeout came 1,380 clocks after the
+last REF rise and 1,406 clocks after ``en`` rose. With REF at 108.7 clocks and
+A at 114.3 clocks it came after 1,090 clocks.
+
+A ``start`` that falls near the window's last REF rise either lets the
+conversion finish or ends it with no new result. The window's end then finds
+``hold`` low and the counters cleared, and is only acknowledged. The testbench
+sweeps the fall from 12 ns before to 12 ns after the 96th rise.
 
 Dither
 ------

@@ -25,7 +25,7 @@ module nyarc_ctrl (
   localparam int TOTAL_MAX      = 10240;
   localparam int COUNT_BITS     = 15;
   localparam int TIMER_BITS     = 3;
-  localparam int TIMEOUT_PERIODS = 6;
+  localparam int TIMEOUT_PERIODS = 7;
 
   logic running;
   logic hold;
@@ -245,8 +245,10 @@ module nyarc_ctrl (
         step    <= '0;
         valid   <= 1'b0;
         error   <= 1'b1;
-      end else if (done_event) begin
-        // open the counters at the window's end and continue while start is high
+      end else if (done_event && hold) begin
+        // Open the counters at the window's end and continue while start is
+        // high. A window end that arrives after start fell finds hold low and
+        // the counters cleared, so it is only acknowledged.
         if (!start_sync[1]) running <= 1'b0;
         reading <= 1'b1;
         step    <= 5'd1;

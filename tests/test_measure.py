@@ -1,5 +1,6 @@
 """Waveform measurements against signals with known answers"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -252,3 +253,21 @@ def test_lock_point_trim_slows_the_chosen_oscillator():
     on_b = core_run.lock_point(0.0, sign=1, steps=14)
     assert on_a["b"] == plain["b"] and on_a["a"][1] < plain["a"][1]
     assert on_b["a"] == plain["a"] and on_b["b"][1] < plain["b"][1]
+
+
+def test_peak_names_the_highest_waveform():
+    wave_in = {"a": [0.1, 0.9, 0.2], "b": [0.5, 0.6, 1.1], "c": [2.0, 2.0, 2.0]}
+    assert post.peak(wave_in, ["a", "b"]) == (1.1, "b")
+    assert post.peak(wave_in, ["b", "a"]) == (1.1, "b")
+    assert post.peak(wave_in, ["a"]) == (0.9, "a")
+
+
+def test_startup_fails_while_vt_still_moves():
+    times = [i * 10e-9 for i in range(800)]
+    vt = [0.0 if t < 2e-6 else 1.0 - math.exp(-(t - 2e-6) / 2.3e-6) for t in times]
+    oscillators = square(times, T, 0.0, 0.5 * T, start=1.5e-6, count=12)
+    wave_in = {"time": times, "vt": vt, "ref": oscillators, "out_a": oscillators, "out_b": oscillators}
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        post.startup_time(wave_in, VDD, 1e-6)
+    wave_in["vt"] = [0.0 if t < 2e-6 else 1.0 - math.exp(-(t - 2e-6) / 0.5e-6) for t in times]
+    assert post.startup_time(wave_in, VDD, 1e-6) == pytest.approx(2e-6 + 0.5e-6 * math.log(100) - 1e-6, abs=20e-9)

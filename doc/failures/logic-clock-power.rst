@@ -1,7 +1,7 @@
 Logic current over the 40 uA target
 ===================================
 
-The synthesized logic draws 79.9 uA over a conversion at typical (``make
+The synthesized logic drew 79.9 uA over a conversion at typical (``make
 power``), against a target of 40 uA. The first cut drew 199 uA, the gated
 counting 70.1 uA, and the fixes of the logic's review (a clock-gating cell
 for the prescaler and a synchronized timeout clear) added the rest. The kit's ``sg13g2_dfrbpq_1``
@@ -18,11 +18,15 @@ start, at the window's end and on a timeout. The REF timeout takes its tick
 from the counters in the window and from a prescaler that runs only while the
 logic waits outside the window.
 
-The target is still missed. In ``make power`` the high and low counters with
-their gates draw 38.8 uA. Each counted clock costs about 0.2 pJ in a ripple
-counter of these cells, and a window counts about 8,200 clocks, so almost
-nothing is left for the rest. The prescaler that times the wait draws 17.8
-uA with its gate. Dropping it would bring the total to about 62 uA (an estimate; no such netlist was built), but a REF that stops
-during the wait would then hang the logic. Reaching 40 uA needs a change to
-the plan, such as a larger share of the supply budget for the logic or fewer
-clocks counted in each conversion.
+The prescaler that timed the wait drew 17.8 uA with its gate. It is gone: the
+REF timeout now counts A's falls, which go on when REF stops because A then
+runs free on its own comparators, and ``start`` falling ends a conversion, so
+a stopped A cannot hang the logic either. ``make power`` now gives 53.3 uA.
+
+The 40 uA share is still missed. The high and low counters with their gates
+draw 38.8 uA, because each counted clock costs about 0.2 pJ in a ripple
+counter of these cells and a window counts about 8,200 clocks. The supply row
+is for the whole macro, and the analog blocks leave room for the logic's
+excess there (README, supply current). Fewer counted clocks, for example a
+total counted over 16 of the 64 periods, would cut about a quarter of the
+counting current, but no such netlist was built.

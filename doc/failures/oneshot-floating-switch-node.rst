@@ -17,3 +17,6 @@ Note that each pulse still moves ``vbpc`` by up to about 0.1 V and ``vbp`` by
 about 13 mV for some 100 ns, because the I_P bank leaves triode and the
 cascodes form their channels. A hold to ``vbpc`` instead of ``vdd`` halved the
 ``vbpc`` step but raised the charge share to 0.46%.
+
+The switched sources and their keepers are gone since. The banks now stay on
+and are steered at their drains (oneshot-bank-kicks.rst).

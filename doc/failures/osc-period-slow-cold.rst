@@ -14,8 +14,10 @@ comes from the capacitor corner, from the comparator delay (11.3 ns against
 transconductor's output cascode, its vddok switch and wiring, which follows the
 charging capacitor and adds to it.
 
-This is not mended yet. The typical period is 137.7 clocks against the planned
-128.4, so the unit capacitor can shrink. A scratch run of the osc testbench with
-C_u at 0.306 pF (14.23 um units) gave 500.6 ns (128.2 clocks) at typical and
-600.6 ns (153.7 clocks, about 9,840 clocks a window) at slow_cold. The one-shot's
-t_p shrinks in proportion, because its timing unit is a C_u of the same array.
+The unit capacitor is now 0.306 pF (14.23 um units) in place of 0.33 pF. A
+scratch run of the osc testbench with that unit gave 500.6 ns (128.2 clocks) at
+typical and 600.6 ns (153.7 clocks, about 9,840 clocks a window) at slow_cold,
+and the osc bench on the committed netlists gives 503.3 ns (128.84 clocks) at
+typical (``signoff sim signoff/nyarc.toml osc --corner typ``). The one-shot's
+t_p shrinks in proportion, because its timing unit is a C_u of the same array,
+so the lock window keeps its share of the period.

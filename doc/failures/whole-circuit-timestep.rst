@@ -1,41 +1,45 @@
 Whole circuit stops with timestep too small
 ===========================================
 
-Every transient of the whole analog circuit (bias, transconductor, trim,
-one-shot, REF, A, B and the phase latch) stops with ngspice's "timestep too
-small" between 0.4 and 3.7 us, always within a few nanoseconds of one of REF's
-comparator crossings. The conversion deck with the logic in cosimulation runs
-further: its runs at zero input and at -40 mV stopped in the same way at 9.8
-and 22.8 us, after 19 and 54 minutes of CPU, while its +40 mV run completed
-(50 us, about 100 minutes of CPU). ngspice names a node driven through a resistor into a
-gate (``inp``, ``vref``, ``trim6``), whichever the run happens to blame, and
-the step collapses from about 1 ns to 2.5e-21 s without Newton converging.
-Each block alone, and the three oscillators with the bias and the
-transconductor but without the one-shot and the phase latch, run 3 us
-cleanly.
+Every transient of the first cut's whole analog circuit stopped with ngspice's
+"timestep too small" within a few microseconds, near a latch, level-shifter or
+one-shot switch flip. At the failing step Newton ran away: within a few
+iterations the terminals of the one-shot's switches and keepers and of the
+level shifters' outputs reached 25 to 114 V and then 1e6 V, PSP returned NaN,
+and no step cut recovered. The node that ngspice names (``inp``, ``vref``,
+``trim6``) has nothing to do with it.
 
-The cause is not found. These runs, each on the same netlist at typical, did
-not remove the stop: more and less strict tolerances (reltol 1e-3 and 5e-3,
-abstol 1e-10 and 1e-11, vntol 1e-5 and 5e-5, gmin 1e-10), a 1 ns maximum
-step, itl4 of 40 and 100, the KLU solver, a larger pivot ratio, no rshunt,
-ideal resistors in the common-mode sense string, pure capacitors in place of
-cap_cmim, REF's dither plates tied down, wider devices in the comparators'
-output inverters, larger bleeds on the comparators' idle sides, and 2 to 3 fF
-of wire load on every comparator and latch node. The trapezoidal rule stops at
-the first crossing and Gear of order 2 a few crossings later. Backward Euler
-(Gear of order 1) ran 3 us without a stop, at about 250 s of CPU a simulated
-microsecond.
+Cause
+-----
 
-The same runs show the cost of the circuit as drawn: about 456 transistors
-with PSP's internal nodes (2,626 unknowns), 4.7 Newton iterations a
-timepoint and about 1,300 timepoints a REF period, which is 80 to 90 s of CPU
-a simulated microsecond. One conversion (about 50 us) would take over an
-hour, against the ten minutes that the plan's CPU budget assumed.
+The kit's PSP model has no voltage limiting, ngspice damps node updates only in
+operating points, and ngspice 45 floors the transient iteration limit at 100,
+so nothing stops a runaway inside a step. The default ``chgtol`` of 1e-14 C
+lies above the terminal charges of the small devices (about 1e-16 to 1e-15 C),
+so the truncation-error control barely shortens the step before such a node
+flips, and Newton then starts a long step across the flip. The first devices to
+run away sat on nodes that a switch left floating and on level-shifter outputs.
 
-Until it is mended, every bench of the whole circuit (convert, span, offset,
-trim, acquire, supply, current, startup) fails in CI on this error and its
-rows stand in signoff/pending. The next steps are to find the device whose
-evaluation fails at the crossing (a reduced circuit that reproduces it in
-seconds), and to cut the device count and the timepoints a period (custom
-latches in place of the kit's flip-flops in the phase latch and the one-shot,
-fewer logic edges a period).
+Fix
+---
+
+The simulator setting and the circuit were both changed.
+
+* ``chgtol`` is set under the small devices' charges in signoff/nyarc.toml.
+  At 1e-16 C the first cut ran through at every corner. The rebuilt circuit
+  runs through at 1e-15 C as well, at about 70 s of CPU a simulated
+  microsecond against about 116 at 1e-16 C, and its span codes agree within
+  0.5 code at typical (README, CI table).
+* Every switch that acts each period now sits on a node within 0 to 1.2 V and
+  is driven from the 1.2 V side. The level shifters are gone, the one-shot's
+  banks stay on, and no switch leaves a node floating.
+* The kit flip-flops and gates in the oscillators, the one-shot and the phase
+  latch are replaced by static latches of plain lv devices. No asynchronous
+  set or reset pulse is narrower than 1 ns at fast_hot (rows
+  ``osc_latch_pulse``, ``oneshot_async_pulse`` and ``phase_latch_pulse``).
+
+The rebuilt circuit still stops at the default ``chgtol`` (at 2.1 us at
+typical) and at ``reltol=1e-3`` (at 1.1 us), so neither is a speed lever.
+Where ``reltol=1e-3`` was rerun with a 1 ns step it ran through, but its codes
+moved by 17 and 62 codes against ``reltol=1e-4``. The command benches rerun a
+stopped transient once with a 1 ns maximum step and print ``reruns``.

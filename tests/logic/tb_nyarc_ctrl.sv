@@ -5,8 +5,8 @@ module tb_nyarc_ctrl;
 
   localparam real CLOCK_NS = 3.90625;
   localparam int  TIMEOUT_CLOCKS = 1024;
-  // A times the wait, about 8.6 of its own periods after REF's last rise
-  localparam int  TIMEOUT_PERIODS = 10;
+  // A times the wait, 9 to 10 of its own periods after REF's last rise
+  localparam int  TIMEOUT_PERIODS = 11;
   localparam int  SAMPLING_CODES = 8;
 
   logic clk = 0, rst_n = 1, start = 0;
@@ -188,6 +188,29 @@ module tb_nyarc_ctrl;
     have_window_start = 0;
   endtask
 
+  // REF stops after 50 rises while A runs on alone at its own period
+  task automatic stop_ref_case(real period, real a_clocks);
+    realtime stop_time;
+    configure(period, 0.5);
+    stop_period = 50;
+    free_clocks = a_clocks;
+    $display("REF at %.1f clocks stopped after 50 rises, A running on at %.1f clocks a period",
+             period_clocks, free_clocks);
+    start = 1;
+    wait (ref_rises == 50);
+    @(negedge ref_out);
+    wait (!en);
+    stop_time = $realtime;
+    check((stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS &&
+          (stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_PERIODS * free_clocks,
+          $sformatf("en low %.1f clocks after the last REF rise", (stop_time - last_ref_rise) / CLOCK_NS));
+    repeat (16) @(posedge clk);
+    check(error && !valid && !busy, "error set, valid and busy low while start is high");
+    start = 0;
+    free_clocks = 140.0;
+    repeat (40) @(posedge clk);
+  endtask
+
   task automatic ratio_case(real period, real high_fraction);
     int result;
     bit result_error;
@@ -257,22 +280,10 @@ module tb_nyarc_ctrl;
     convert(result, result_error);
     check(result_error, $sformatf("error set with code %0d", result));
 
-    // REF stops in the window and A runs on alone
-    configure(128.4, 0.5);
-    stop_period = 50;
-    $display("REF stopped after 50 rises, A running on at %.1f clocks a period", free_clocks);
-    start = 1;
-    wait (ref_rises == 50);
-    @(negedge ref_out);
-    wait (!en);
-    stop_time = $realtime;
-    check((stop_time - last_ref_rise) / CLOCK_NS >= TIMEOUT_CLOCKS &&
-          (stop_time - last_ref_rise) / CLOCK_NS <= TIMEOUT_PERIODS * free_clocks,
-          $sformatf("en low %.1f clocks after the last REF rise", (stop_time - last_ref_rise) / CLOCK_NS));
-    repeat (16) @(posedge clk);
-    check(error && !valid && !busy, "error set, valid and busy low while start is high");
-    start = 0;
-    repeat (40) @(posedge clk);
+    // REF stops in the window and A runs on alone, at typical and at the fast
+    // corner's period with A at +40 mV's
+    stop_ref_case(128.4, 140.0);
+    stop_ref_case(108.7, 114.3);
 
     // REF never starts, A runs
     configure(128.4, 0.5);
@@ -338,6 +349,38 @@ module tb_nyarc_ctrl;
 
     // a good conversion after the aborted ones
     ratio_case(128.4, 0.6);
+
+    // start falls across the window's last REF rise: each try either gives no
+    // new result or the exact code, never a result from cleared counters
+    for (int offset = -12; offset <= 12; offset += 2) begin
+      int held_code;
+      int valid_rises;
+      bit good;
+      configure(128.4, 0.5);
+      held_code = code;
+      valid_rises = 0;
+      start = 1;
+      wait (ref_rises == 95);
+      #(128.4 * CLOCK_NS + offset) start = 0;
+      fork
+        begin
+          repeat (120) @(posedge clk);
+        end
+        begin
+          forever begin
+            @(posedge valid);
+            valid_rises++;
+          end
+        end
+      join_any
+      disable fork;
+      wait (!busy);
+      good = valid_rises == 0 ? code == held_code
+                              : !error && code >= 4096 - SAMPLING_CODES && code <= 4096 + SAMPLING_CODES;
+      check(good, $sformatf("start falls %0d ns from the 96th REF rise: %0d results, code %0d, error %0d",
+                            offset, valid_rises, code, error));
+      repeat (40) @(posedge clk);
+    end
 
     // start held high: back-to-back conversions
     configure(128.4, 0.4);
