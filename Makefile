@@ -43,13 +43,17 @@ demo: cosim
 	signoff sim signoff/nyarc.toml demo --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
 
 # pytest, then every configuration in signoff/, then the open items
+# Sixteen jobs start every long whole-circuit run at once; with signoff's default
+# they run four at a time and CI overruns its two hours.
+JOBS ?= 16
+
 test: all
 	python3 -m pytest -v tests
 
 check: test
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

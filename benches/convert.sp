@@ -53,9 +53,10 @@ meas tran b12 find v(code12) at=$&tread
 meas tran err find v(error) at=$&tread
 meas tran tref0 when v(ref)=$&half rise=2
 meas tran tref1 when v(ref)=$&half rise=66
-let code = (b0 > vdd/2)*1 + (b1 > vdd/2)*2 + (b2 > vdd/2)*4 + (b3 > vdd/2)*8 + (b4 > vdd/2)*16 + (b5 > vdd/2)*32 + (b6 > vdd/2)*64 + (b7 > vdd/2)*128 + (b8 > vdd/2)*256 + (b9 > vdd/2)*512 + (b10 > vdd/2)*1024 + (b11 > vdd/2)*2048 + (b12 > vdd/2)*4096
+* ngspice reads > as a redirection in a control line, so the comparisons use gt
+let code = (b0 gt half)*1 + (b1 gt half)*2 + (b2 gt half)*4 + (b3 gt half)*8 + (b4 gt half)*16 + (b5 gt half)*32 + (b6 gt half)*64 + (b7 gt half)*128 + (b8 gt half)*256 + (b9 gt half)*512 + (b10 gt half)*1024 + (b11 gt half)*2048 + (b12 gt half)*4096
 let ideal = 4096 + v(pvin)[0] * 1770 / 0.08
-let code_error = abs(code - ideal) + 100000 * (err > vdd/2)
+let code_error = abs(code - ideal) + 100000 * (err gt half)
 let period = (tref1 - tref0) / 64
 let clocks = period / 3.90625n
 let dither_residue = 64 * (clocks - floor(clocks))
