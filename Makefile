@@ -43,8 +43,8 @@ demo: cosim
 	signoff sim signoff/nyarc.toml demo --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
 
 # pytest, then every configuration in signoff/, then the open items
-# Sixteen jobs start every long whole-circuit run at once; with signoff's default
-# they run four at a time and CI overruns its two hours.
+# Sixteen jobs start every long whole-circuit run at once. With signoff's default
+# they ran four at a time, which would take CI past its two hours.
 JOBS ?= 16
 
 test: all

@@ -434,8 +434,10 @@ runs of the logic, and ran no ngspice.
        shows they move no code.
      - minor
      - Recorded runs: span codes at chgtol 1e-15 against 1e-16 at every
-       corner, and one conversion at typical at xtrtol 1 against 7 (README).
-     - Runs outside CI, recorded in the README.
+       corner (README). The conversion at xtrtol 1 was stopped unfinished to
+       free CI's cores.
+     - chgtol: runs outside CI, recorded in the README. xtrtol: not made yet
+       (signoff/pending, ``xtrtol_check``).
 
 Worked through and found sound: the one-shot's sequence and its shared C_u,
 the I_P steering's headroom and charge share, the lock window with the

@@ -45,10 +45,9 @@ numpy and pytest) and `signoff`, the project's sign-off command. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that every failure is on the list of open items in `signoff/pending`.
 
-Convert -40, 0 and +40 mV at the typical corner with the default circuit
-(each conversion is about 50 us of whole-circuit transient, which takes well
-over an hour of CPU today and stops in ngspice before the end, see the
-results below):
+Convert -40, 0 and +40 mV at the typical corner with the whole circuit and the
+logic in cosimulation. Each conversion is about 48 us of transient and takes
+about 72 minutes of CPU, and the three run side by side:
 
     make demo
 
@@ -59,62 +58,129 @@ Run the tests, which build everything from source, run pytest, then
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet) and were
-made on the netlists of commit cdfa5b8 (the phase latch's on those of commit
-4068bb6) by `signoff sim signoff/nyarc.toml BENCH --corner C`, one run a
-bench and corner. The CPU time is that of the
-whole `signoff sim` call.
+Every figure comes from the schematic; no layout is drawn yet. Block rows and
+the whole-circuit rows that CI runs to the end are from CI (`bash .ci/run` in
+a fresh clone of commit 0a99f8f, read from `build/signoff/nyarc/spec/values.csv`).
+The conversions were run outside CI, as each costs over an hour of CPU.
 
-| Row or figure | Bench | typ | slow_cold | fast_hot | Limit | CPU (s, typ) |
-|---|---|---|---|---|---|---|
-| opamp_stability (phase margin) | loop | 69.4° | 69.1° | 70.3° | at least 60° | 6 |
-| op-amp DC gain, unity gain | loop | 94.0 dB, 446 kHz | 95.3 dB, 507 kHz | 91.6 dB, 364 kHz | | |
-| transconductor_stability (worst of three loops) | gmloop | 68.8° | 69.3° | 68.6° | at least 60° | 12 |
-| transconductor loop gain (least) | gmloop | 63.8 dB | 67.6 dB | 57.4 dB | at least 55 dB | |
-| G, and G R_B (ideal 1.25) | gmdc | 9.96 µS, 1.2479 | 9.14 µS, 1.2473 | 10.84 µS, 1.2471 | | 8 |
-| k_0 = I_A/I_R (ideal 0.85), I_R | gmdc | 0.8522, 3.98 µA | 0.8528, 3.65 µA | 0.8515, 4.33 µA | | |
-| trim step, full scale over step | trimdac | 9.47 nA, 62.94 | 8.50 nA, 62.91 | 10.45 nA, 62.90 | 62.5 to 63.5 | 10 |
-| comparator t_d at 4 mV/ns (stretch) | comparator | 5.37 ns | 7.37 ns | 3.83 ns | at most 7 ns | 21 |
-| REF period, in clocks | osc | 514.3 ns, 131.67 | 568.1 ns, 145.43 | 458.6 ns, 117.40 | | 10 |
-| dither steps dth0, dth1, in clocks | osc | 0.235, 0.464 | 0.267, 0.524 | 0.130, 0.863 | about 1/4 and 1/2 | |
-| one-shot t_p, charge share 0.6 V against 1.0 V | oneshot | 80.9 ns, 0.119% | 88.7 ns, 0.192% | 74.1 ns, 0.109% | share at most 0.2% (stretch) | 14 |
-| phase latch error, either edge first | phase | 0.17 ns | 0.28 ns | 0.14 ns | at most 0.5 ns | 3 |
-| code_noise (stretch), from .noise of I_A - I_B over the window | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB | 5 |
-| logic current, synthesised netlist, one conversion | make power | 79.9 µA | | | share of 40 µA | |
+### Blocks
 
-The whole-circuit benches (convert, span, offset, trim, acquire, supply,
-current, startup) exist, but ngspice stops every transient of the whole circuit
-with "timestep too small" (see doc/failures/whole-circuit-timestep.rst). The
-conversion deck runs longest. Run outside CI at typical on the netlists of
-commit cdfa5b8, its zero-input run stopped at 9.8 us, after REF, A and B had
-locked: the exact phase ratio of each REF period settled within 7 periods of
-`en` and then stayed between 4090 and 4104 codes (dither on) against the
-ideal 4096. Its -40 mV run stopped at 22.8 us with `phase` stuck at 6 codes,
-which found the fault of the first phase latch (doc/failures/phase-b-first.rst,
-mended since). Its +40 mV run completed after about 100 minutes of CPU:
-the logic gave code 4954 with `error` low, against the ideal 4981 (a code
-error of 27 codes, where conversion_typical allows 89), and the exact phase
-ratio over the logic's window was 4951.5, so counting with dither added 2.5
-codes. REF's period was 517.8 ns (132.57 clocks). That one run is no sign-off
-figure, so the rows conversion_typical,
-conversion_corners, span_*, offset_trimmed, trim_range, acquisition,
-supply_sensitivity, supply_current and startup have no figure yet and stand in
-signoff/pending. The model, the logic's bench, reset test and flow, and the
-drawn core are not built yet.
+| Row or figure | Bench | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| opamp_stability (phase margin) | loop | 62.8° | 61.8° | 64.5° | at least 60° |
+| transconductor_stability, loop gain (least of three loops) | gmloop | 68.8°, 63.8 dB | 69.3°, 67.6 dB | 68.7°, 57.4 dB | at least 60°, at least 55 dB |
+| G R_B (ideal 1.25), k_0 (ideal 0.85) | gmdc | 1.2479, 0.8522 | 1.247, 0.8528 | 1.247, 0.8515 | ±1% |
+| trim DAC full scale over its 16-step step | trimdac | 62.94 | 62.91 | 62.90 | 62.5 to 63.5 |
+| REF period, in clocks | osc | 510.6 ns, 130.7 | 611.0 ns, 156.4 | 432.0 ns, 110.6 | window of 6,144 to 10,240 clocks |
+| dither steps dth0, dth1, in clocks (stretch) | osc | 0.228, 0.501 | 0.279, 0.600 | 0.177, 0.415 | 0.15 to 0.35, 0.35 to 0.65 |
+| comparator t_d at 4 mV/ns (stretch) | comparator | 7.60 ns | 11.28 ns | 5.66 ns | at most 7 ns |
+| comparator trip-point sigma, 30 samples | cmpmismatch | 1.65 mV | | | at most 2 mV |
+| REF latch's narrowest set or reset pulse | osc | 3.00 ns | 3.88 ns | 2.90 ns | at least 1 ns |
+| one-shot t_p, k_P,eff over the lag window | oneshot | 86.3 ns, 1.812 | 102.9 ns, 1.816 | 72.0 ns, 1.810 | k_P,eff 1.773 to 1.827 |
+| one-shot kick on vbp, vbpc, vt | oneshot | 0.13, 9.2, 0.15 mV | 0.12, 8.5, 0.12 mV | 0.14, 10.0, 0.17 mV | vbp at most 1 mV |
+| one-shot charge share, 0.6 V against 1.0 V (stretch) | oneshot | 0.021% | 0.018% | 0.029% | at most 0.2% |
+| one-shot narrowest asynchronous pulse | oneshot | 1.83 ns | 2.79 ns | 1.56 ns | at least 1 ns |
+| phase latch error, narrowest pulse | phase | 0.041, 1.31 ns | 0.067, 1.55 ns | 0.032, 1.63 ns | at most 0.5 ns, at least 1 ns |
+| bias ramp: unit-current peak over settled, lv peak | biasramp | 1.98, 0.55 V | 1.00, 0.59 V | 1.69, 0.53 V | at most 2.5, at most 1.32 V |
+| vddok trip on vdda with vdd up | biastrip | 2.52 V | 2.76 V | 2.14 V | 2.0 to 2.9 V |
+| code_noise (stretch), from .noise | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB |
+| logic current, synthesised netlist, one conversion | make power | 53.5 µA | | | share of 40 µA |
 
 The code noise is an estimate from .noise of the transconductor and bias (the
 difference of A's and B's charge currents, averaged over the 64-period
-window), not from a transient. The kit's rppd was checked to make thermal
-noise in .noise before this figure was trusted.
+window), not from a transient.
 
-The whole of CI (`bash .ci/run` in a fresh clone of commit 2c2cba9, with an
-empty HOME, on 8 cores) took 644 s of wall time, of which `signoff run` took
-about 9.5 minutes and the build and pytest the rest; two unrelated
-simulations ran on the machine at the same time. Each whole-circuit run is
-cut at 3 minutes (convert 9 runs, span 3, acquire 6, current 1, startup 3),
-and the offset, trim and supply samples stop on ngspice's error within their
-first run, so together they take about 70 CPU-minutes. The block benches take
-the CPU times in the table.
+### Whole circuit
+
+| Row | Bench | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| span_typical, span_least, span_most | span | 1801.7 codes | 1787.5 codes | 1790.8 codes | 1593 to 1947 codes |
+| gain_low_ratio, gain_high_ratio | goals | | 0.9921 | 0.9939 | 0.97 to 1.03 |
+| acquisition at -40, +40 mV | acquire | 8, 7 periods | 9, 7 periods | 8, 7 periods | at most 30 |
+| supply_current (transistors 70.1, logic 53.5) | current | 123.7 µA | | | at most 125 µA |
+| startup, vdda first and vdd first | startup | 10.95, 10.96 µs (missed) | 10.98 µs, bench fails (vt still moving) | 10.98 µs, bench fails (vt still moving) | at most 10 µs |
+
+The span bench starts REF, A and B at their computed lock point, lets them
+settle for 5 REF periods and measures the exact phase ratio over the next 5.
+One slow_cold span run stopped at the 2 ns step and ran through when rerun at
+1 ns (`reruns = 1`). The acquisition counts REF periods from `en` until the
+per-period phase code stays within 1 code, with dither held off. The startup
+row is missed because the oscillator comparators kick `vt` by up to about
+30 mV (doc/failures/vt-kicks.rst). In both supply orders the highest lv node
+was a charge node (`ia`, `ib` or `ir`, 1.11 to 1.15 V) and the I_P bank node
+stayed under 1.62 V.
+
+The conversions were run by `signoff sim signoff/nyarc.toml convert --corner
+typ --at vin=-0.04,0,0.04` on the netlists of commit 3abc0b6 with this
+commit's simulator options. The bias then still had two V_T decoupling units
+and the logic's time-out counted one period fewer. That deck printed the bits
+but not the code, because ngspice read a `>` in its control lines as a
+redirection (mended since), so the codes below were read from the bits.
+
+| vin | Code | Ideal | Code error | Exact phase ratio over the window | `error` | CPU |
+|---|---|---|---|---|---|---|
+| -40 mV | 3198 | 3211.0 | 13.0 | 3198.67 | low | 4354 s for 48.1 us |
+| 0 | 4090 | 4096.0 | 6.0 | 4093.54 | low | 4248 s for 48.1 us |
+| +40 mV | 4986 | 4981.0 | 5.0 | 4988.33 | low | 4293 s for 48.1 us |
+| +60 mV | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
+
+conversion_typical allows 89 codes. REF's period was 497.9 ns (127.47 clocks,
+`dither_residue` 30.3 of 64). With dither on, the phase share of single REF
+periods spreads by 1.5 to 4.9 codes rms, and counting adds 0.7 to 3.5 codes
+against the exact ratio. At +60 mV A and B stayed locked and `error` stayed
+low (doc/overrange.rst).
+
+### Simulator settings and CPU
+
+The analog macro is 333 MOS (450 in the first cut): bias 39, transconductor
+46, trim 19, one-shot 60, REF, A and B 43 each with REF's 16 dither switches in
+the array, phase latch 24. The conversion deck adds 28 MOS of kit buffers
+around the logic. CPU follows the count of MOS evaluations, and each
+oscillator or one-shot event costs about 100 to 200 time points.
+
+| Setting, span bench (no logic) | typ low, high | slow_cold low, high | fast_hot low, high | CPU a simulated us |
+|---|---|---|---|---|
+| chgtol=1e-16 | 3199.06, 4987.78 | 3202.37, 4982.07 | 3201.44, not run | 107 to 145 s |
+| chgtol=1e-15 | 3199.49, 4987.33 | 3202.89, 4981.38 | 3202.71, 4985.32 | 69 to 106 s |
+| default chgtol (1e-14) | stopped at 2.14 us | | | 52 s until the stop |
+| reltol=1e-3, chgtol=1e-16 | stopped at 1.12 us; rerun at a 1 ns step: 3215.97, 5050.03 | | | 46 to 53 s |
+
+These are `signoff sim` runs of the span bench outside CI: the typical ones on
+commit 3abc0b6's oscillator, one-shot and phase latch with the first cut's
+bias, the corner ones with the rebuilt bias before its second V_T decoupling
+unit was removed. chgtol=1e-15 moves the span codes by at most 1.3 codes
+against 1e-16 and costs about 0.6 times the CPU, so signoff/nyarc.toml uses
+it. reltol=1e-3 moves them by 17 and 62 codes and is no lever. The conversion
+decks run at 88 to 90 s of CPU a simulated microsecond with xtrtol=7, about
+1,415 accepted time points a REF period, against the 40 s that a 35-minute conversion needs.
+The custom latches brought the one-shot's whole-circuit check from 143 to 90 s
+a microsecond at chgtol=1e-16. xtrtol=7 was not compared with xtrtol=1 on a
+whole conversion, because that run was stopped to free CI's cores
+(signoff/pending).
+
+### CI time
+
+`bash .ci/run` in a fresh clone of commit 0a99f8f, with an empty HOME, on 8
+cores, took 3,134 s of wall time, almost all of it in `signoff run -j 16`.
+A run with signoff's default kept only four long runs going at a time and
+was stopped. The CPU a simulated microsecond below is inflated by the load,
+since up to 16 runs shared the 8 cores; the same benches take 70 to 100 s
+alone.
+
+| Bench | Runs | CPU (min) | Simulated (us) | CPU a simulated us | Share of these four benches' CPU |
+|---|---|---|---|---|---|
+| acquire | 6 | 253 | 132 | 115 s | 50% |
+| startup | 3 | 135 | 204 | 40 s (rails mostly idle) | 27% |
+| span | 3 | 88 | 36 | 147 s | 17% |
+| current | 1 | 25 | 11 | 138 s | 5% |
+| block benches, 12 benches | 64 | not printed by these decks | | | |
+| convert, offset, trim, supply | 42 | cut at 1 minute each | | | |
+
+The conversion and the mismatch benches do not fit. Nine conversions at about
+72 CPU-minutes each, offset's 18 samples of three core runs, trim's 12 and
+supply's 3 would come to about 1,700 CPU-minutes more, several times CI's
+120 minutes on 8 cores, so CI cuts them at one minute and their rows stand in
+signoff/pending. The 30-minute aim is missed by this CI as well (52 minutes).
 
 ## Layout of the repository
 
