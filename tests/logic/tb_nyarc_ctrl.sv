@@ -188,6 +188,17 @@ module tb_nyarc_ctrl;
     have_window_start = 0;
   endtask
 
+  // Drop start and check that en falls within 4 clocks
+  task automatic drop_start();
+    realtime stop_time;
+    start = 0;
+    stop_time = $realtime;
+    wait (!en);
+    check(($realtime - stop_time) / CLOCK_NS <= 4,
+          $sformatf("en low %.1f clocks after start fell", ($realtime - stop_time) / CLOCK_NS));
+    repeat (8) @(posedge clk);
+  endtask
+
   // REF stops after 50 rises while A runs on alone at its own period
   task automatic stop_ref_case(real period, real a_clocks);
     realtime stop_time;
@@ -315,12 +326,7 @@ module tb_nyarc_ctrl;
       held_error = error;
       start = 1;
       wait (ref_rises == 60);
-      start = 0;
-      stop_time = $realtime;
-      wait (!en);
-      check(($realtime - stop_time) / CLOCK_NS <= 4,
-            $sformatf("en low %.1f clocks after start fell", ($realtime - stop_time) / CLOCK_NS));
-      repeat (8) @(posedge clk);
+      drop_start();
       check(!busy && valid == held_valid && code == held_code && error == held_error,
             "busy low, last code, valid and error held");
       check(dut.high_down == 0 && dut.low_down == 0 && dut.down_a == 0 && dut.down_b == 0,
@@ -338,12 +344,7 @@ module tb_nyarc_ctrl;
     @(negedge ref_out);
     repeat (4 * TIMEOUT_CLOCKS) @(posedge clk);
     check(en && busy, "en and busy still high with no edge to time out on");
-    start = 0;
-    stop_time = $realtime;
-    wait (!en);
-    check(($realtime - stop_time) / CLOCK_NS <= 4,
-          $sformatf("en low %.1f clocks after start fell", ($realtime - stop_time) / CLOCK_NS));
-    repeat (8) @(posedge clk);
+    drop_start();
     check(!busy, "busy low");
     repeat (40) @(posedge clk);
 
