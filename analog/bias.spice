@@ -47,8 +47,8 @@ xrt23 rt23 rt24 vss rppd w=1u l=48u b=1
 xrt24 rt24 vss vss rppd w=1u l=48u b=1
 
 * V_T decoupling
-; one 1.8 pF unit against 625 kOhm settles vt within 1% in about 5 us of a
-; vdda ramp, and holds the comparator kicks to about half a millivolt
+; one 1.8 pF unit against 625 kOhm settles vt within 1% about 6 us after a
+; vdda ramp, and holds the comparator kicks under 5 mV peak to peak
 xcvt0 vt vss cap_cmim w=35u l=35u
 xwvt vt vss cparasitic c=40f
 
@@ -111,6 +111,10 @@ xskc vbpc st vss vss sg13_hv_nmos w=1u l=1u
 xcs vdda sx cap_cmim w=32u l=32u
 xsd sx sx vss vss sg13_hv_nmos w=2u l=1u
 xsm n1 sx vss vss sg13_hv_nmos w=2u l=1u
+; Empty the aid's capacitor after the ramp. Through its diode alone the capacitor
+; discharges as 1/t, and the mirror's tail of a few nA into n1 held vr 1 to 4 mV
+; low for over 10 us. The bleed draws nothing once sx is at vss.
+xsb sx vbn vss vss sg13_hv_nmos w=0.5u l=8u
 
 * overshoot clamp
 ; above about 0.8 V on vr at fast_hot (1.2 V at slow_cold) the sense device

@@ -9,12 +9,14 @@
 * tail
 xtail tail vbp vdda vdda sg13_hv_pmos w=12u l=4u ng=3
 
-* input pair, wells on the tail
+* input pair, wells on vdda
 ; area for the trip point's spread and gm/ID near 20 for speed. The drain goes straight to out:
 ; a cascode there starves the pair while C1 is low, and the tail then stops following C1, which
 ; adds the whole gate to C1.
-xpair0 out inp tail tail sg13_hv_pmos w=30u l=1u ng=6
-xpair1 vss vt tail tail sg13_hv_pmos w=30u l=1u ng=6
+; The wells sit on vdda, not on the tail. The tail swings by a volt at each reset of C1, and a
+; well on the tail coupled that swing into vt through the off device's gate (30 mV kicks).
+xpair0 out inp tail vdda sg13_hv_pmos w=30u l=1u ng=6
+xpair1 vss vt tail vdda sg13_hv_pmos w=30u l=1u ng=6
 
 * half-tail sink
 ; long and in strong inversion, because its current error counts twice at the trip point

@@ -20,7 +20,9 @@ xd1 dth1 vddb 0 sg13g2_tielo
 
 .control
 save v(ref) v(phase) v(out_a) v(out_b) v(en)
-tran 0.1n 22u 0 2n
+* 14 us leave about 21 REF periods after en at slow_cold (611 ns), and the measure needs 4 settled
+* periods at the end, so a lock later than about 17 periods fails the bench instead of passing.
+tran 0.1n 14u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
 rusage time

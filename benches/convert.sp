@@ -16,7 +16,7 @@ rstart starts start 1k
 vpvin pvin 0 {vin}
 vpvdd pvdd 0 {vdd}
 
-* conversion logic in cosimulation, with its kit buffers
+* conversion logic in cosimulation
 xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 

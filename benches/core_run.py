@@ -1,5 +1,6 @@
 """Runs of the analog core from its lock point"""
 
+import math
 import os
 import subprocess
 import sys
@@ -14,6 +15,12 @@ SIGNALS = ["ref", "phase", "out_a", "out_b"]
 MID = 4096
 LEAST_SPAN = 1593
 MAX_STEPS = 63
+
+# Largest trim that keeps A and B locked at +-40 mV at every corner (doc/lock_window.rst). Lock-point
+# runs at -40 mV with the trim on A held 27 steps at typ, 28 at slow_cold and 26 at fast_hot, where 27
+# still drifted by 0.11 ns a period after 12 us. B held 26 steps at +40 mV at fast_hot.
+USABLE_STEPS = 26
+
 PERIOD_BOUND_US = 0.6
 SETTLE_PERIODS = 5
 PERIODS = 5
@@ -28,6 +35,12 @@ PERIOD_UNITS = 2 * HALF_UNITS
 DETUNE_PER_VOLT = 0.1 / 0.04
 TRIM_SHARE = 9.5e-9 / 4.0e-6
 REF_START = 0.5
+
+# A lag still moving by more than this at the end of a run is taken as out of lock. Between the two
+# limits a 6 us run is too short to tell, because near the window edge the lag settles slowly. B with
+# 27 trim steps at +40 mV at fast_hot drifted steadily by 0.09 to 0.1 ns a period over 12 us.
+SETTLED_DRIFT_NS = 0.05
+DRIFTING_NS = 1.0
 
 
 class RunError(Exception):
@@ -103,9 +116,12 @@ def initial_conditions(vin, sign, steps, vdd):
     return lines
 
 
-def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None, step_ns=2):
-    """A deck of the analog core started at its lock point, with its bench sources, at the corner unless told otherwise."""
+def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None, step_ns=2, dither=False):
+    """A deck of the analog core started at its lock point, with its bench sources, at the corner unless told otherwise.
+
+    With dither set, kit tie cells hold both dither bits high for the whole run, REF's longest period."""
     vdd = vdd if vdd is not None else corner.vdd
+    tie = "sg13g2_tiehi" if dither else "sg13g2_tielo"
     run_us = RUN_US * (1 if later is None else 2)
     lines = [
         f"NYARC core run {name}",
@@ -121,8 +137,8 @@ def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None
         f".include {ROOT / 'benches/analog.inc'}",
         f".include {ROOT / 'benches/loads.inc'}",
         "xen en vddb 0 bench_enable",
-        "xd0 dth0 vddb 0 sg13g2_tielo",
-        "xd1 dth1 vddb 0 sg13g2_tielo",
+        f"xd0 dth0 vddb 0 {tie}",
+        f"xd1 dth1 vddb 0 {tie}",
         *initial_conditions(vin, sign, steps, vdd),
         ".control",
         "save " + " ".join(f"v({signal})" for signal in SIGNALS),
@@ -169,6 +185,25 @@ class Result:
     locked: bool
     period_ns: float
     before: float = None
+    drift_ns: float = None
+
+
+def lag_drift(wave, vdd, periods):
+    """How far A's or B's mean period over the last REF periods differs from REF's, in seconds, or infinity if
+    either rose fewer than twice.
+
+    A locked oscillator's lag settles by about 0.32 a period, so the difference is near zero. Just past the
+    window edge an oscillator falls behind by a few ns a period and needs over a hundred periods to slip a
+    whole one, so the once-a-period count of `locked` cannot see it in a short run."""
+    half = vdd / 2
+    start, end = measure.window(measure.crossings(wave["time"], wave["ref"], half), periods)
+    worst = 0.0
+    for name in ("out_a", "out_b"):
+        rises = [t for t in measure.crossings(wave["time"], wave[name], half) if start <= t <= end]
+        if len(rises) < 2:
+            return math.inf
+        worst = max(worst, abs((rises[-1] - rises[0]) / (len(rises) - 1) - (end - start) / periods))
+    return worst
 
 
 def simulate(corner, name, **settings):
@@ -180,13 +215,25 @@ def simulate(corner, name, **settings):
     vdd = settings.get("vdd") or corner.vdd
     result = Result(measure.phase_code(wave, vdd, PERIODS), measure.locked(wave, vdd, PERIODS),
                     measure.period(wave, vdd, PERIODS) * 1e9)
+    result.drift_ns = lag_drift(wave, vdd, PERIODS) * 1e9
     if settings.get("later") is not None:
         before = measure.until(wave, RUN_US * 1e-6)
         result.before = measure.phase_code(before, vdd, PERIODS)
         result.locked = result.locked and measure.locked(before, vdd, PERIODS)
         print(f"  code before the trim change {result.before:.2f}", flush=True)
-    print(f"  code {result.code:.2f}, locked {int(result.locked)}, period {result.period_ns:.2f} ns", flush=True)
+    print(f"  code {result.code:.2f}, locked {int(result.locked)}, period {result.period_ns:.2f} ns, "
+          f"lag drift {result.drift_ns:.3f} ns a period", flush=True)
     return result
+
+
+def holds_lock(corner, name, **settings):
+    """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a 6 us run can't tell."""
+    run = simulate(corner, name, **settings)
+    drift = run.drift_ns if run.locked else math.inf
+    if SETTLED_DRIFT_NS < drift < DRIFTING_NS:
+        run = simulate(corner, f"{name}_long", later=settings.get("steps", 0), **settings)
+        drift = run.drift_ns if run.locked else math.inf
+    return drift <= SETTLED_DRIFT_NS
 
 
 def trim_side(code):

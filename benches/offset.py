@@ -14,8 +14,7 @@ def main(corner):
 
     # A slowed by the trim sits nearest its window edge at -40 mV, B at +40 mV
     edge = -0.04 if sign == 0 else 0.04
-    locked = core_run.simulate(corner, "edge", vin=edge, sign=sign, steps=steps).locked
-    print(f"edge_locked = {int(locked)}")
+    print(f"edge_locked = {int(core_run.holds_lock(corner, 'edge', vin=edge, sign=sign, steps=steps))}")
 
 
 if __name__ == "__main__":

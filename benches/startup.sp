@@ -27,14 +27,16 @@ rstart starts start 1k
 xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
-* The run ends 11 us after the last rail is up, so a start-up slower than that fails the bench.
+* The run ends 14 us after the last rail is up, so a start-up slower than that fails the bench. At
+* slow_cold vt settles with a time constant of about 1.6 us, and 11 us left it too close to the end
+* for the drift test.
 .control
 save v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr)
 + v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua)
 + v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip)
 + v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out)
 + v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1)
-tran 0.1n 34u 0 2n
+tran 0.1n 37u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
 rusage time
@@ -42,7 +44,7 @@ wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.x
 alterparam tda=21u
 alterparam tdd=1u
 reset
-tran 0.1n 34u 0 2n
+tran 0.1n 37u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
 rusage time

@@ -70,6 +70,10 @@ def devices():
     rows += [("xcs", {"w": um(side_aid), "l": um(side_aid)})]
     rows += [("xsd", {"w": "2u", "l": "1u"}), ("xsm", {"w": "2u", "l": "1u"})]
 
+    # bleed of the slew aid, an eighth of vbn's unit (0.1 uA), so that its
+    # capacitor empties within about a microsecond of the ramp's end
+    rows += [("xsb", {"w": "0.5u", "l": "8u"})]
+
     # input pair at low gm/ID, so the Miller capacitor stays small
     tail = UNIT
     pair = grid(hv_p8.width(tail / 2, 5.5), 1e-6)

@@ -28,14 +28,18 @@ source in the macro copies this unit from ``vbp`` and ``vbpc``. V_T is a
 1.0 V and follows the segments' spread together with R_B. One 1.8 pF unit
 decouples ``vt``, which gives it a time constant of about 1.15 us. Two units
 held the kicks lower but left ``vt`` 9 to 14 us from its value after a ``vdda``
-ramp.
+ramp. With the comparator wells on ``vdda`` the kicks stay under 5 mV peak to
+peak (doc/failures/vt-kicks.rst).
 
 ``vbp`` rides ``vdda`` while the rail ramps. A 2 pF capacitor from ``vbp`` to
 ``vdda`` pulls the line up with the rail. A slew aid, a copy of 0.6 of the
 Miller capacitor from ``vdda`` into an NMOS mirror, draws from the first
 stage's output the charge that the Miller capacitor puts there as ``lo``
 rises. Without it that node rises, the second stage holds ``vbp`` down, and
-every unit overshoots. A clamp pulls ``lo`` to ``vdda`` while the R_B voltage
+every unit overshoots. A 0.1 uA bleed empties the aid's capacitor once the
+ramp is over, because its diode alone would leave a tail of a few nA in the
+first stage for tens of microseconds (doc/failures/bias-slew-aid-tail.rst).
+A clamp pulls ``lo`` to ``vdda`` while the R_B voltage
 is above about 0.8 V (fast_hot) to 1.2 V (slow_cold). The start-up pulls
 ``lo`` and ``vbpc`` down until the NMOS line carries current.
 

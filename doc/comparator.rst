@@ -2,7 +2,7 @@ Oscillator comparator
 =====================
 
 Each oscillator capacitor has its own comparator. Its sg13_hv PMOS pair (30 um
-by 1 um each, wells on the tail) runs on three tail units (2.4 uA). The drain
+by 1 um each, wells on ``vdda``) runs on three tail units (2.4 uA). The drain
 of the ``inp`` half goes to the node ``out``, where a long NMOS sinks exactly
 half the tail current, and the ``vt`` half drains to ``vss``. While the
 capacitor is below ``vt``, the ``inp`` half carries more than the sink takes.
@@ -21,6 +21,11 @@ moves the trip point by twice that error over the pair's gm.
 
 Every internal node (``tail``, ``out``, ``amp``, ``outb``, ``vbn``) carries a
 2 fF ``cparasitic`` wire load, and the latch nodes do too.
+
+The pair's wells must stay on ``vdda``. The tail falls by about a volt each
+time the reset switch empties the capacitor, and with the wells on the tail
+the off device's gate-to-well capacitance kicked ``vt`` by up to 30 mV (see
+doc/failures/vt-kicks.rst).
 
 Note that the pair's drain must not be cascoded. A cascode with its gate on
 ``vss`` needs about 1.4 V at the pair's drain, so while C1 is below about

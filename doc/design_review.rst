@@ -119,9 +119,12 @@ Cases from the second reading
        although only about 14 steps keep lock at full scale.
      - Divide by the usable range, the largest trim that keeps A and B
        locked at +-40 mV at every corner.
-     - Open: the trim bench still divides by 63 times the step (pending, with
-       its reason). The offset bench's edge lock check on every sample
-       catches a die that the trim takes out of lock.
+     - The usable range is 26 steps, set at fast_hot (lock-point runs at
+       every corner, doc/lock_window.rst), and the trim bench divides by it.
+       The offset bench's edge check on every sample now also tests the lag
+       drift, since one rise a period did not see a slow slip
+       (doc/failures/lock-check-slow-drift.rst). The ``window`` bench
+       re-checks the range; no row uses it.
    * - C3
      - A bench that starts A and B at their lock point cannot time
        acquisition or the conversion's wait.
@@ -171,7 +174,9 @@ ngspice runs of REF at the three corners.
      - minor
      - A line of 0.017 t_p in the window budget, and the early-edge lock
        check run with both dither bits high.
-     - Open: the offset bench checks the late edge with dither low (pending).
+     - Lock-point runs at +-40 mV with no trim and both bits high held at
+       every corner, with the early lag 1.05 to 1.62 ns shorter (0.015 t_p,
+       doc/lock_window.rst). The ``window`` bench repeats the check.
    * - D3
      - The convert bench's 64 frac(T_L/T_clk) says nothing about the
        counting error once dither is on.
@@ -401,7 +406,10 @@ runs of the logic, and ran no ngspice.
        which was still moving, so it could not see the miss.
      - serious
      - One decoupling unit (``vt`` within 1% 7.1 to 9.5 us after the ramp,
-       biasramp bench). The startup bench runs 11 us past the last rail and
+       biasramp bench; 5.8 us at typical once the slew aid's bleed removed a
+       slow tail, doc/failures/bias-slew-aid-tail.rst). The comparator
+       wells moved to ``vdda``, so the kicks no longer hold ``vt`` outside 1%
+       (doc/failures/vt-kicks.rst). The startup bench runs 14 us past the last rail and
        fails when ``vt`` still moves by more than 0.1% a microsecond at the
        end.
      - The startup bench at every corner in CI; a test of the measure on an
@@ -436,8 +444,10 @@ runs of the logic, and ran no ngspice.
      - Recorded runs: span codes at chgtol 1e-15 against 1e-16 at every
        corner (README). The conversion at xtrtol 1 was stopped unfinished to
        free CI's cores.
-     - chgtol: runs outside CI, recorded in the README. xtrtol: not made yet
-       (signoff/pending, ``xtrtol_check``).
+     - chgtol: runs outside CI, recorded in the README. xtrtol: one whole
+       conversion at typical and 0 V with xtrtol 1 against 7, outside CI
+       (README): the exact phase ratio moved by 0.05 code and the counted
+       code by 5 codes, within its counting residue.
 
 Worked through and found sound: the one-shot's sequence and its shared C_u,
 the I_P steering's headroom and charge share, the lock window with the

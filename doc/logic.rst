@@ -250,6 +250,9 @@ Cosimulation
 ``make cosim`` builds ``build/cosim/nyarc_cosim.so`` with Verilator. The
 wrapper ``rtl/nyarc_cosim.sv`` holds the 256 MHz clock, so ngspice never steps
 on its edges. ``benches/logic.inc`` holds the subcircuit ``nyarc_logic``. Its
-``ref``, ``phase``, ``out_a`` and ``out_b`` inputs are loaded by
-``sg13g2_buf_1`` cells, and ``en`` and ``dither`` drive the analog blocks
-through ``sg13g2_buf_2`` cells on ``vdd``.
+bridges sample ``ref``, ``phase``, ``out_a`` and ``out_b`` at ``vdd``/2, each
+loaded by 2 fF, and drive ``en`` and ``dither`` through 1 kohm. Kit buffers in
+these places added 28 MOS and a sequential edge to every event, about a tenth
+of a conversion's CPU. Without them the conversion at typical and 0 mV gave an
+exact phase code of 4093.598 against 4093.596 and a REF period of 509.518 ns
+against 509.520 ns.

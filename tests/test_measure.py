@@ -3,13 +3,16 @@
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import core_run  # noqa: E402
 import measure  # noqa: E402
+import offset  # noqa: E402
 import post  # noqa: E402
+import trim  # noqa: E402
 
 VDD = 1.2
 T = 500e-9
@@ -271,3 +274,80 @@ def test_startup_fails_while_vt_still_moves():
         post.startup_time(wave_in, VDD, 1e-6)
     wave_in["vt"] = [0.0 if t < 2e-6 else 1.0 - math.exp(-(t - 2e-6) / 0.5e-6) for t in times]
     assert post.startup_time(wave_in, VDD, 1e-6) == pytest.approx(2e-6 + 0.5e-6 * math.log(100) - 1e-6, abs=20e-9)
+
+
+def drifting(step, a_at=0.3, count=20):
+    """REF at T with A's rises moving by `step` seconds every period and B locked."""
+    times = [i * 0.1e-9 for i in range(int(count * T / 0.1e-9))]
+    result = {"time": times, "ref": square(times, T, 0.0, 0.5 * T, count=count)}
+    result["out_a"] = square(times, T + step, a_at * (T + step), (a_at + 0.3) * (T + step), count=count)
+    result["out_b"] = square(times, T, 0.6 * T, 0.9 * T, count=count)
+    return result
+
+
+def test_lag_drift_of_locked_and_drifting_oscillators():
+    assert core_run.lag_drift(drifting(0.0), VDD, 10) == pytest.approx(0.0, abs=1e-12)
+    assert core_run.lag_drift(drifting(2e-9), VDD, 10) == pytest.approx(2e-9, rel=0.02)
+    assert core_run.lag_drift(drifting(-2e-9), VDD, 10) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_lag_drift_across_a_ref_rise():
+    # A's rise crosses REF's rise inside the measured periods, where the lag wraps by a whole period
+    assert core_run.lag_drift(drifting(-3e-9, a_at=0.03), VDD, 10) == pytest.approx(3e-9, rel=0.02)
+    assert core_run.lag_drift(drifting(3e-9, a_at=0.9), VDD, 10) == pytest.approx(3e-9, rel=0.02)
+
+
+def test_lag_drift_of_a_stopped_oscillator():
+    stopped = drifting(0.0)
+    stopped["out_b"] = [0.0 for _ in stopped["time"]]
+    assert core_run.lag_drift(stopped, VDD, 10) == math.inf
+
+
+def test_deck_ties_dither_low_or_high():
+    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2, vdda=3.3)
+    low = core_run.deck(corner, "low")
+    high = core_run.deck(corner, "high", vin=0.04, dither=True)
+    assert "xd0 dth0 vddb 0 sg13g2_tielo" in low and "xd1 dth1 vddb 0 sg13g2_tielo" in low
+    assert "xd0 dth0 vddb 0 sg13g2_tiehi" in high and "xd1 dth1 vddb 0 sg13g2_tiehi" in high
+    assert "tielo" not in high
+
+
+def printed(capsys):
+    """The 'name = number' lines printed since the last read."""
+    lines = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_trim_divides_by_the_usable_range(monkeypatch, capsys):
+    monkeypatch.setattr(core_run, "untrimmed_and_step", lambda corner: (core_run.MID + 70.0, 10.0))
+    trim.main(None)
+    figures = printed(capsys)
+    assert 0 < core_run.USABLE_STEPS <= core_run.MAX_STEPS
+    assert figures["usable_steps"] == core_run.USABLE_STEPS
+    assert figures["offset_over_range"] == pytest.approx(70.0 / (10.0 * core_run.USABLE_STEPS), abs=1e-5)
+
+
+def test_offset_edge_check_fails_on_a_drifting_lag(monkeypatch, capsys):
+    monkeypatch.setattr(core_run, "trim_at_27", lambda corner: (core_run.MID + 50.0, 0, 10.0, 5))
+    for drift, expected in ((0.01, 1), (2.0, 0)):
+        monkeypatch.setattr(core_run, "simulate", lambda corner, name, **settings: core_run.Result(
+            core_run.MID + 1.0, True, 508.0, drift_ns=drift))
+        offset.main(None)
+        assert printed(capsys)["edge_locked"] == expected
+
+
+def test_holds_lock_reruns_a_small_drift_at_twice_the_length(monkeypatch):
+    calls = []
+
+    def fake(drifts):
+        def simulate(corner, name, **settings):
+            calls.append((name, settings.get("later")))
+            return core_run.Result(4096.0, True, 508.0, drift_ns=drifts[len(calls) - 1])
+        return simulate
+
+    for drifts, expected, runs in (([0.01], True, 1), ([3.0], False, 1), ([0.3, 0.02], True, 2), ([0.3, 0.2], False, 2)):
+        calls.clear()
+        monkeypatch.setattr(core_run, "simulate", fake(drifts))
+        assert core_run.holds_lock(None, "edge", vin=-0.04, sign=0, steps=26) == expected
+        assert len(calls) == runs
+    assert calls[1] == ("edge_long", 26)

@@ -104,38 +104,41 @@ The span bench starts REF, A and B at their computed lock point, lets them
 settle for 5 REF periods and measures the exact phase ratio over the next 5.
 One slow_cold span run stopped at the 2 ns step and ran through when rerun at
 1 ns (`reruns = 1`). The acquisition counts REF periods from `en` until the
-per-period phase code stays within 1 code, with dither held off. The startup
-row is missed because the oscillator comparators kick `vt` by up to about
-30 mV (doc/failures/vt-kicks.rst). In both supply orders the highest lv node
-was a charge node (`ia`, `ib` or `ir`, 1.11 to 1.15 V) and the I_P bank node
-stayed under 1.62 V.
+per-period phase code stays within 1 code, with dither held off; its 14 us
+run can show a lock within about 17 periods at slow_cold. The startup bench
+runs 14 us past the last rail. The comparator wells on `vdda` keep the kicks
+on `vt` under 5 mV (doc/failures/vt-kicks.rst), and the slew aid's bleed
+removed a slow tail of the bias after a `vdda` ramp
+(doc/failures/bias-slew-aid-tail.rst).
 
 The conversions were run by `signoff sim signoff/nyarc.toml convert --corner
-typ --at vin=-0.04,0,0.04` on the netlists of commit 3abc0b6 with this
-commit's simulator options. The bias then still had two V_T decoupling units
-and the logic's time-out counted one period fewer. That deck printed the bits
-but not the code, because ngspice read a `>` in its control lines as a
-redirection (mended since), so the codes below were read from the bits.
+typ` (the three inputs of the row) with a copy of the configuration whose
+time limit was 150 minutes, on this commit's netlists before the slew aid's
+bleed was added to the bias (doc/failures/bias-slew-aid-tail.rst). The +60 mV
+run is older: it ran on the netlists of commit 3abc0b6, whose bias still had
+two V_T decoupling units and whose comparator wells sat on the tail, and its
+code was read from the printed bits.
 
 | vin | Code | Ideal | Code error | Exact phase ratio over the window | `error` | CPU |
 |---|---|---|---|---|---|---|
-| -40 mV | 3198 | 3211.0 | 13.0 | 3198.67 | low | 4354 s for 48.1 us |
-| 0 | 4090 | 4096.0 | 6.0 | 4093.54 | low | 4248 s for 48.1 us |
-| +40 mV | 4986 | 4981.0 | 5.0 | 4988.33 | low | 4293 s for 48.1 us |
-| +60 mV | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
+| -40 mV | 3200 | 3211.0 | 11.0 | 3200.77 | low | 4374 s for 49.2 us |
+| 0 | 4090 | 4096.0 | 6.0 | 4093.60 | low | 3847 s for 49.2 us |
+| +40 mV | 4985 | 4981.0 | 4.0 | 4986.44 | low | 4318 s for 49.2 us |
+| +60 mV (commit 3abc0b6) | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
 
-conversion_typical allows 89 codes. REF's period was 497.9 ns (127.47 clocks,
-`dither_residue` 30.3 of 64). With dither on, the phase share of single REF
-periods spreads by 1.5 to 4.9 codes rms, and counting adds 0.7 to 3.5 codes
-against the exact ratio. At +60 mV A and B stayed locked and `error` stayed
-low (doc/overrange.rst).
+conversion_typical allows 89 codes. REF's period was 509.6 ns (130.46 clocks,
+`dither_residue` 28.5 to 29.3 of 64). Counting adds 0.8 to 3.6 codes against
+the exact ratio. The +60 mV run stayed locked on its older netlists. On this
+commit's netlists A first slips between +57.5 and +58.75 mV at typical, and a
+conversion at +62 mV set `error` with code 8191 (doc/overrange.rst).
 
 ### Simulator settings and CPU
 
-The analog macro is 333 MOS (450 in the first cut): bias 39, transconductor
+The analog macro is 334 MOS (450 in the first cut): bias 40, transconductor
 46, trim 19, one-shot 60, REF, A and B 43 each with REF's 16 dither switches in
-the array, phase latch 24. The conversion deck adds 28 MOS of kit buffers
-around the logic. CPU follows the count of MOS evaluations, and each
+the array, phase latch 24. The logic's bridges sample the macro's outputs
+directly, each loaded by 2 fF, and drive `en` and the dither bits through
+1 kOhm. CPU follows the count of MOS evaluations, and each
 oscillator or one-shot event costs about 100 to 200 time points.
 
 | Setting, span bench (no logic) | typ low, high | slow_cold low, high | fast_hot low, high | CPU a simulated us |
@@ -150,13 +153,38 @@ commit 3abc0b6's oscillator, one-shot and phase latch with the first cut's
 bias, the corner ones with the rebuilt bias before its second V_T decoupling
 unit was removed. chgtol=1e-15 moves the span codes by at most 1.3 codes
 against 1e-16 and costs about 0.6 times the CPU, so signoff/nyarc.toml uses
-it. reltol=1e-3 moves them by 17 and 62 codes and is no lever. The conversion
-decks run at 88 to 90 s of CPU a simulated microsecond with xtrtol=7, about
-1,415 accepted time points a REF period, against the 40 s that a 35-minute conversion needs.
+it. reltol=1e-3 moves them by 17 and 62 codes and is no lever.
+
 The custom latches brought the one-shot's whole-circuit check from 143 to 90 s
-a microsecond at chgtol=1e-16. xtrtol=7 was not compared with xtrtol=1 on a
-whole conversion, because that run was stopped to free CI's cores
-(signoff/pending).
+a microsecond at chgtol=1e-16. With xtrtol=7 in place of the default 1, one
+whole conversion at typical and 0 V ran at 78 s of CPU a simulated microsecond
+against 125 s (both under the same load of about ten runs on 8 cores). The
+exact phase ratio over the logic's window moved by 0.05 code (4093.596 against
+4093.648) and REF's period by 0.017%. The counted code moved from 4095 to 4090,
+because a change of REF's period by that much moves every edge of the window
+against the 256 MHz clock, and the count then lands elsewhere within its
+residue of about 3 codes rms (case D1 of doc/design_review.rst). Both runs are
+`signoff sim` of the convert bench at typical with the comparator wells on
+`vdda` and before the slew aid's bleed, one with `xtrtol=1` in the options.
+
+A REF period costs about 1,400 accepted time points and 27% more rejected
+ones, at about 3.4 Newton iterations a point. Eight dense events a period
+(the comparator trips of REF, A and B and the one-shot's two C_u resets) take
+about 130 points each: about 70 while a chain of some ten gates flips at 1 to
+30 ps steps, and about 35 while a reset switch empties a timing capacitor. In
+4 us runs of the convert deck at typical, none of these changed the count of
+points or iterations by more than 3%: the logic replaced by bench sources,
+the logic's clock 16 times slower, dither held low, and 300 ps bridge edges
+with weaker output buffers. Moving the comparator wells to `vdda` took 6% off
+the iterations. Kit buffers between the logic's bridges and the macro (28 MOS)
+cost 14% of the iterations and an extra edge after every event; without them
+the conversion at typical and 0 V gave an exact phase ratio of 4093.598
+against 4093.596 and a counted code of 4089 against 4090, and the slow_cold
+operating points no longer need source stepping or the transient fallback
+(doc/failures/convert-operating-point.rst). The convert deck cost 48 s of CPU a simulated
+microsecond over its first 4 us with five runs on 8 cores, and 78 to 89 s over
+whole conversions with about ten, against the 40 s
+that a 35-minute conversion needs (signoff/pending, `whole_speed`).
 
 ### CI time
 
