@@ -47,9 +47,14 @@ comparator_offset takes the spread of 30 samples at typical::
 =============================== ================
 Figure (typ, 30 samples)        Value
 =============================== ================
-sigma of the trip point         1.62 mV
-mean of the trip point          -0.50 mV
+sigma of the trip point         1.15 mV
+mean of the trip point          -1.28 mV
 =============================== ================
+
+These are from CI of commit 1216323. Before the bias gained its slew-aid
+bleed, the same bench gave 1.62 to 1.64 mV. The likely cause is the bias's
+slow tail, which still moved ``vt`` and the sink current during each sample's
+sweep (doc/failures/bias-slew-aid-tail.rst), but no run separated it.
 
 Delay against ramp slope
 ------------------------

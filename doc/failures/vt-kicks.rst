@@ -46,5 +46,6 @@ t_d at 4 units (ns)                    7.60             7.21
 
 In the whole circuit at typical (startup bench, ``vdda`` first) ``vt`` moves
 by at most 4.1 mV peak to peak once the oscillators run, and its mean rises by
-about 2 mV (0.2%). The comparator's trip-point spread stayed at 1.64 mV
-(cmpmismatch, 30 samples at typical).
+about 2 mV (0.2%). The comparator's trip-point spread was 1.64 mV
+(cmpmismatch, 30 samples at typical) before the bias's slew-aid bleed and
+1.15 mV after it.

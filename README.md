@@ -60,29 +60,29 @@ Run the tests, which build everything from source, run pytest, then
 
 Every figure comes from the schematic; no layout is drawn yet. Block rows and
 the whole-circuit rows that CI runs to the end are from CI (`bash .ci/run` in
-a fresh clone of commit 0a99f8f, read from `build/signoff/nyarc/spec/values.csv`).
+a fresh clone of commit 1216323, read from `build/signoff/nyarc/spec/values.csv`).
 The conversions were run outside CI, as each costs over an hour of CPU.
 
 ### Blocks
 
 | Row or figure | Bench | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| opamp_stability (phase margin) | loop | 62.8° | 61.8° | 64.5° | at least 60° |
+| opamp_stability (phase margin) | loop | 62.7° | 61.8° | 64.4° | at least 60° |
 | transconductor_stability, loop gain (least of three loops) | gmloop | 68.8°, 63.8 dB | 69.3°, 67.6 dB | 68.7°, 57.4 dB | at least 60°, at least 55 dB |
 | G R_B (ideal 1.25), k_0 (ideal 0.85) | gmdc | 1.2479, 0.8522 | 1.247, 0.8528 | 1.247, 0.8515 | ±1% |
 | trim DAC full scale over its 16-step step | trimdac | 62.94 | 62.91 | 62.90 | 62.5 to 63.5 |
-| REF period, in clocks | osc | 510.6 ns, 130.7 | 611.0 ns, 156.4 | 432.0 ns, 110.6 | window of 6,144 to 10,240 clocks |
-| dither steps dth0, dth1, in clocks (stretch) | osc | 0.228, 0.501 | 0.279, 0.600 | 0.177, 0.415 | 0.15 to 0.35, 0.35 to 0.65 |
-| comparator t_d at 4 mV/ns (stretch) | comparator | 7.60 ns | 11.28 ns | 5.66 ns | at most 7 ns |
-| comparator trip-point sigma, 30 samples | cmpmismatch | 1.65 mV | | | at most 2 mV |
-| REF latch's narrowest set or reset pulse | osc | 3.00 ns | 3.88 ns | 2.90 ns | at least 1 ns |
+| REF period, in clocks | osc | 508.6 ns, 130.2 | 610.2 ns, 156.2 | 427.1 ns, 109.3 | window of 6,144 to 10,240 clocks |
+| dither steps dth0, dth1, in clocks (stretch) | osc | 0.203, 0.448 | 0.252, 0.543 | 0.162, 0.358 | 0.15 to 0.35, 0.35 to 0.65 |
+| comparator t_d at 4 mV/ns (stretch) | comparator | 7.21 ns | 10.93 ns | 5.36 ns | at most 7 ns |
+| comparator trip-point sigma, 30 samples | cmpmismatch | 1.15 mV | | | at most 2 mV |
+| REF latch's narrowest set or reset pulse | osc | 3.37 ns | 4.67 ns | 3.13 ns | at least 1 ns |
 | one-shot t_p, k_P,eff over the lag window | oneshot | 86.3 ns, 1.812 | 102.9 ns, 1.816 | 72.0 ns, 1.810 | k_P,eff 1.773 to 1.827 |
-| one-shot kick on vbp, vbpc, vt | oneshot | 0.13, 9.2, 0.15 mV | 0.12, 8.5, 0.12 mV | 0.14, 10.0, 0.17 mV | vbp at most 1 mV |
+| one-shot kick on vbp, vbpc, vt | oneshot | 0.13, 9.2, 0.15 mV | 0.12, 8.5, 0.12 mV | 0.14, 9.9, 0.17 mV | vbp at most 1 mV |
 | one-shot charge share, 0.6 V against 1.0 V (stretch) | oneshot | 0.021% | 0.018% | 0.029% | at most 0.2% |
 | one-shot narrowest asynchronous pulse | oneshot | 1.83 ns | 2.79 ns | 1.56 ns | at least 1 ns |
 | phase latch error, narrowest pulse | phase | 0.041, 1.31 ns | 0.067, 1.55 ns | 0.032, 1.63 ns | at most 0.5 ns, at least 1 ns |
-| bias ramp: unit-current peak over settled, lv peak | biasramp | 1.98, 0.55 V | 1.00, 0.59 V | 1.69, 0.53 V | at most 2.5, at most 1.32 V |
-| vddok trip on vdda with vdd up | biastrip | 2.52 V | 2.76 V | 2.14 V | 2.0 to 2.9 V |
+| bias ramp: unit-current peak over settled, lv peak | biasramp | 1.98, 0.56 V | 1.00, 0.57 V | 1.69, 0.53 V | at most 2.5, at most 1.32 V |
+| vddok trip on vdda with vdd up | biastrip | 2.53 V | 2.77 V | 2.15 V | 2.0 to 2.9 V |
 | code_noise (stretch), from .noise | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB |
 | logic current, synthesised netlist, one conversion | make power | 53.5 µA | | | share of 40 µA |
 
@@ -94,11 +94,11 @@ window), not from a transient.
 
 | Row | Bench | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| span_typical, span_least, span_most | span | 1801.7 codes | 1787.5 codes | 1790.8 codes | 1593 to 1947 codes |
-| gain_low_ratio, gain_high_ratio | goals | | 0.9921 | 0.9939 | 0.97 to 1.03 |
-| acquisition at -40, +40 mV | acquire | 8, 7 periods | 9, 7 periods | 8, 7 periods | at most 30 |
-| supply_current (transistors 70.1, logic 53.5) | current | 123.7 µA | | | at most 125 µA |
-| startup, vdda first and vdd first | startup | 10.95, 10.96 µs (missed) | 10.98 µs, bench fails (vt still moving) | 10.98 µs, bench fails (vt still moving) | at most 10 µs |
+| span_typical, span_least, span_most | span | 1786.0 codes | 1775.6 codes | 1785.3 codes | 1593 to 1947 codes |
+| gain_low_ratio, gain_high_ratio | goals | 0.9942, 1.0000 (least and greatest span over typical) | | | 0.97 to 1.03 |
+| acquisition at -40, +40 mV | acquire | 8, 7 periods | 8, 7 periods | 8, 7 periods | at most 30 |
+| supply_current (transistors 70.1, logic 53.5) | current | 123.6 µA | | | at most 125 µA |
+| startup, the later of vdda first and vdd first | startup | 5.65 µs | 8.21 µs | 5.32 µs | at most 10 µs |
 
 The span bench starts REF, A and B at their computed lock point, lets them
 settle for 5 REF periods and measures the exact phase ratio over the next 5.
@@ -188,27 +188,26 @@ that a 35-minute conversion needs (signoff/pending, `whole_speed`).
 
 ### CI time
 
-`bash .ci/run` in a fresh clone of commit 0a99f8f, with an empty HOME, on 8
-cores, took 3,134 s of wall time, almost all of it in `signoff run -j 16`.
-A run with signoff's default kept only four long runs going at a time and
-was stopped. The CPU a simulated microsecond below is inflated by the load,
-since up to 16 runs shared the 8 cores; the same benches take 70 to 100 s
-alone.
+`bash .ci/run` in a fresh clone of commit 1216323, with an empty HOME, on 8
+cores, took 2,833 s of wall time, almost all of it in `signoff run -j 16`.
+The CPU a simulated microsecond below is inflated by the load, since up to 16
+runs shared the 8 cores.
 
 | Bench | Runs | CPU (min) | Simulated (us) | CPU a simulated us | Share of these four benches' CPU |
 |---|---|---|---|---|---|
-| acquire | 6 | 253 | 132 | 115 s | 50% |
-| startup | 3 | 135 | 204 | 40 s (rails mostly idle) | 27% |
-| span | 3 | 88 | 36 | 147 s | 17% |
-| current | 1 | 25 | 11 | 138 s | 5% |
+| acquire | 6 | 160 | 84 | 115 s | 41% |
+| startup | 3 | 119 | 222 | 32 s (rails mostly idle) | 31% |
+| span | 3 | 85 | 36 | 142 s | 22% |
+| current | 1 | 24 | 11 | 129 s | 6% |
 | block benches, 12 benches | 64 | not printed by these decks | | | |
 | convert, offset, trim, supply | 42 | cut at 1 minute each | | | |
 
-The conversion and the mismatch benches do not fit. Nine conversions at about
-72 CPU-minutes each, offset's 18 samples of three core runs, trim's 12 and
-supply's 3 would come to about 1,700 CPU-minutes more, several times CI's
-120 minutes on 8 cores, so CI cuts them at one minute and their rows stand in
-signoff/pending. The 30-minute aim is missed by this CI as well (52 minutes).
+The conversion and the mismatch benches do not fit. Nine conversions at 64 to
+73 CPU-minutes each under load, offset's 18 samples of three core runs,
+trim's 12 and supply's 3 would come to well over 1,000 CPU-minutes more,
+several times CI's 120 minutes on 8 cores, so CI cuts them at one minute and
+their rows stand in signoff/pending. The 30-minute aim is missed by this CI
+as well (47 minutes).
 
 ## Layout of the repository
 
