@@ -188,6 +188,17 @@ class Result:
     drift_ns: float = None
 
 
+def beat(wave, vdd, name, periods):
+    """An oscillator's mean period less REF's over the last REF periods, in seconds, or None if it rose fewer
+    than twice there."""
+    half = vdd / 2
+    start, end = measure.window(measure.crossings(wave["time"], wave["ref"], half), periods)
+    rises = [t for t in measure.crossings(wave["time"], wave[name], half) if start <= t <= end]
+    if len(rises) < 2:
+        return None
+    return (rises[-1] - rises[0]) / (len(rises) - 1) - (end - start) / periods
+
+
 def lag_drift(wave, vdd, periods):
     """How far A's or B's mean period over the last REF periods differs from REF's, in seconds, or infinity if
     either rose fewer than twice.
@@ -195,15 +206,10 @@ def lag_drift(wave, vdd, periods):
     A locked oscillator's lag settles by about 0.32 a period, so the difference is near zero. Just past the
     window edge an oscillator falls behind by a few ns a period and needs over a hundred periods to slip a
     whole one, so the once-a-period count of `locked` cannot see it in a short run."""
-    half = vdd / 2
-    start, end = measure.window(measure.crossings(wave["time"], wave["ref"], half), periods)
-    worst = 0.0
-    for name in ("out_a", "out_b"):
-        rises = [t for t in measure.crossings(wave["time"], wave[name], half) if start <= t <= end]
-        if len(rises) < 2:
-            return math.inf
-        worst = max(worst, abs((rises[-1] - rises[0]) / (len(rises) - 1) - (end - start) / periods))
-    return worst
+    beats = [beat(wave, vdd, name, periods) for name in ("out_a", "out_b")]
+    if None in beats:
+        return math.inf
+    return max(abs(value) for value in beats)
 
 
 def simulate(corner, name, **settings):

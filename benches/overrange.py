@@ -2,11 +2,9 @@
 
 import os
 import sys
-from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import core_run  # noqa: E402
-import measure  # noqa: E402
+import core_run
+import measure
 
 
 def lags(wave, vdd, name):
@@ -21,14 +19,12 @@ def lags(wave, vdd, name):
     return rows
 
 
-def beat(wave, vdd, name, periods):
+def beat_ns(wave, vdd, name, periods):
     """An oscillator's mean period less REF's over the last REF periods, in ns; zero in lock."""
-    half = vdd / 2
-    start, end = measure.window(measure.crossings(wave["time"], wave["ref"], half), periods)
-    rises = [t for t in measure.crossings(wave["time"], wave[name], half) if start <= t <= end]
-    if len(rises) < 2:
-        raise measure.MeasureError(f"{name} rose {len(rises)} times in the last {periods} REF periods")
-    return ((rises[-1] - rises[0]) / (len(rises) - 1) - (end - start) / periods) * 1e9
+    value = core_run.beat(wave, vdd, name, periods)
+    if value is None:
+        raise measure.MeasureError(f"{name} rose fewer than twice in the last {periods} REF periods")
+    return value * 1e9
 
 
 def main(corner):
@@ -59,8 +55,8 @@ def main(corner):
     print(f"vin_mv = {vin * 1e3:.2f}")
     print(f"code = {code:.2f}")
     print(f"locked = {int(measure.locked(wave, vdd, core_run.PERIODS))}")
-    print(f"beat_a_ns = {beat(wave, vdd, 'out_a', core_run.PERIODS):.3f}")
-    print(f"beat_b_ns = {beat(wave, vdd, 'out_b', core_run.PERIODS):.3f}")
+    print(f"beat_a_ns = {beat_ns(wave, vdd, 'out_a', core_run.PERIODS):.3f}")
+    print(f"beat_b_ns = {beat_ns(wave, vdd, 'out_b', core_run.PERIODS):.3f}")
     print(f"period_ns = {measure.period(wave, vdd, core_run.PERIODS) * 1e9:.3f}")
     print(f"cpu_s_per_us = {measure.cpu_rate((corner.folder / f'{label}.log').read_text(errors='replace')):.1f}")
 
