@@ -21,9 +21,13 @@ MAX_STEPS = 63
 # still drifted by 0.11 ns a period after 12 us. B held 26 steps at +40 mV at fast_hot.
 USABLE_STEPS = 26
 
-PERIOD_BOUND_US = 0.6
-SETTLE_PERIODS = 5
-PERIODS = 5
+# A run is as long as 7 of the longest REF periods (610 ns at slow_cold): 4 to settle and 3 to measure,
+# so that a phase code costs about 4.5 us. From the computed lock point the per-period code comes within
+# 0.5 code of its final value after 4 periods at every corner, and moves by under 0.1 code a period after
+# that (span runs of CI at commit 1216323).
+PERIOD_BOUND_US = 0.65
+SETTLE_PERIODS = 4
+PERIODS = 3
 RUN_US = PERIOD_BOUND_US * (SETTLE_PERIODS + PERIODS)
 V_T = 1.0
 
@@ -37,7 +41,7 @@ TRIM_SHARE = 9.5e-9 / 4.0e-6
 REF_START = 0.5
 
 # A lag still moving by more than this at the end of a run is taken as out of lock. Between the two
-# limits a 6 us run is too short to tell, because near the window edge the lag settles slowly. B with
+# limits a single run is too short to tell, because near the window edge the lag settles slowly. B with
 # 27 trim steps at +40 mV at fast_hot drifted steadily by 0.09 to 0.1 ns a period over 12 us.
 SETTLED_DRIFT_NS = 0.05
 DRIFTING_NS = 1.0
@@ -233,7 +237,7 @@ def simulate(corner, name, **settings):
 
 
 def holds_lock(corner, name, **settings):
-    """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a 6 us run can't tell."""
+    """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a single run can't tell."""
     run = simulate(corner, name, **settings)
     drift = run.drift_ns if run.locked else math.inf
     if SETTLED_DRIFT_NS < drift < DRIFTING_NS:

@@ -21,8 +21,10 @@ Judging lock near the edge
 --------------------------
 
 Every figure below comes from lock-point core runs (``core_run.simulate``),
-which start REF, A and B at their computed lock point and run 6 us, five REF
-periods to settle and five to measure. Near the late edge, the count of rises
+which start REF, A and B at their computed lock point and ran 6 us, five REF
+periods to settle and five to measure. (Core runs now last seven of the longest
+REF periods, 4.55 us: four to settle and three to measure. The figures below
+were not rerun with that length.) Near the late edge, the count of rises
 that ``locked`` makes is not enough. An oscillator just past the edge falls
 behind REF by a few ns a period and needs over a hundred periods to lose a
 whole one, so a 6 us run still sees exactly one rise in every period (see

@@ -50,7 +50,8 @@ Where lock is lost
 
 Each input was run as a lock-point core run. REF, A and B start at the lock
 point computed from the charge balance (with A's and B's lag clamped to 0.05
-to 0.95 of t_p, since no lock point exists beyond the edge) and run 6 us with
+to 0.95 of t_p, since no lock point exists beyond the edge) and ran 6 us (core
+runs now last 4.55 us; these were not rerun) with
 dither off, on the netlists of commit 00e74d7 with the comparator wells of
 analog/osc.spice on ``vdda``, before the bias gained the slew aid's bleed and
 the logic's bench interface lost its kit buffers. The runs used copies of the

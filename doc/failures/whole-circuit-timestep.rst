@@ -43,3 +43,28 @@ typical) and at ``reltol=1e-3`` (at 1.1 us), so neither is a speed lever.
 Where ``reltol=1e-3`` was rerun with a 1 ns step it ran through, but its codes
 moved by 17 and 62 codes against ``reltol=1e-4``. The command benches rerun a
 stopped transient once with a 1 ns maximum step and print ``reruns``.
+
+A stop at chgtol=1e-15 in a whole conversion
+--------------------------------------------
+
+A whole conversion at slow_cold and +40 mV stopped with "timestep too small"
+at 47.2 us, in the middle of the logic's counting window (REF and phase both
+low at the stop), on this circuit at ``chgtol=1e-15``. It was one of eight
+conversions run side by side by ``signoff sim signoff/nyarc.toml demo`` (the
+plain ``benches/convert.sp`` deck); the other seven at typical, slow_cold and
+fast_hot ran through. The span bench had met the same kind of stop once at
+slow_cold, and reran it. The stop was not traced to a device: the deck saves
+only the nodes that it measures, and reaching 47 us again with every node saved
+costs about 45 CPU-minutes.
+
+Fix: the conversion now runs its deck through ``benches/whole.py``, a command
+bench that writes the deck as signoff would, reruns a stopped transient once
+with a 1 ns maximum step and prints ``reruns``, as the core runs do. A plain
+deck can't rerun, since any ngspice error voids its run. The acquisition,
+current and start-up benches are still plain decks; none of their runs has
+stopped so far, in CI or outside it, and a stop there fails CI.
+
+``chgtol`` stays at 1e-15 C. At 1e-16 C every bench costs about 1.7 times the
+CPU, while the rerun costs a second run only where a transient stops; the 1 ns
+rerun's code is judged like any other (see the README for the rerun of this
+conversion).

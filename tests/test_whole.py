@@ -1,0 +1,49 @@
+"""The whole-circuit deck runner: the deck it writes for each try"""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import core_run  # noqa: E402
+import whole  # noqa: E402
+
+CORNER = SimpleNamespace(header=Path("/run/header.spice"), netlist=Path("/run/cells.spice"))
+
+
+@pytest.fixture
+def environment(monkeypatch):
+    for key, value in (("VDD", "1.08"), ("VDDA", "3.0"), ("VCM", "0.55"), ("VIN", "-0.04")):
+        monkeypatch.setenv(f"SIGNOFF_{key}", value)
+
+
+def test_convert_deck_first_try(environment):
+    text = whole.deck("convert", CORNER, 2)
+    lines = text.split("\n")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert not any(line.split()[:1] == [".include"] for line in lines[3:])
+    assert "$ROOT" not in text and f"{whole.ROOT}/build/cosim/nyarc_cosim.so" in text
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 0.1n 70u 0 2n"]
+    # signoff's parameters come after the deck's own, so they win
+    assert lines.index(".param vin=-0.04") > lines.index(".param vin=0 tsign=0 tsteps=0 tlater=0 tswitch=1")
+    assert ".param vdda=3.0" in lines and ".param vcm=0.55" in lines
+    assert text.rstrip().endswith(".end")
+
+
+def test_convert_deck_rerun_has_a_1ns_step(environment):
+    lines = whole.deck("convert", CORNER, 1).split("\n")
+    assert [line for line in lines if line.startswith("tran ")] == ["tran 0.1n 70u 0 1n"]
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("title\n.control\ntran 1n 1u 0 2n\ntran 1n 2u 0 2n\n.endc\n", "2 lines"),
+    ("title\n.include nowhere.inc\n", "no file nowhere.inc"),
+])
+def test_deck_that_cannot_be_written(tmp_path, monkeypatch, environment, deck, message):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/broken.sp").write_text(deck)
+    monkeypatch.setattr(whole, "ROOT", tmp_path)
+    with pytest.raises(core_run.RunError, match=message):
+        whole.deck("broken", CORNER, 2)
