@@ -27,8 +27,8 @@ Findings on the plan
        away from a whole clock count.
      - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)),
        the code with dither on, ``exact_code`` and ``count_residue``; its
-       runs at typical are recorded in the README, and CI does not run them
-       to the end (pending). The logic bench at commensurate periods is not
+       runs at every corner (``make records``) are recorded in the README,
+       and CI does not run them to the end (pending). The logic bench at commensurate periods is not
        built yet (pending).
    * - R2
      - The 256 MHz logic was left out of the 125 uA budget.
@@ -86,7 +86,11 @@ Findings on the plan
        duty from one comparator.
      - minor
      - Terms added.
-     - The trim bench measures the offset's spread.
+     - The trim bench measures the offset's spread. Its 12 samples at
+       typical, run outside CI by ``make records``, gave a sigma of 56.2
+       codes, 3.5% of the least span, against the 1.35% budgeted; the
+       ``trim_range`` row is still met (3 sigma within 0.63 of the 26 usable
+       steps, README). Which terms make the excess was not measured.
    * - R9
      - The one-shot's switched node shares charge with C1 at a voltage that
        falls with the lag.
@@ -325,7 +329,8 @@ moved to the 1.2 V side and the one-shot's banks stay on.
        tail, with area in the pair and the sink. Sigma 1.62 mV over 30
        samples.
      - Row ``comparator_offset`` (cmpmismatch bench, 30 samples at typical);
-       ``offset_trimmed`` and ``trim_range`` with mismatch (signoff/pending).
+       ``offset_trimmed`` and ``trim_range`` with mismatch, met outside CI
+       by ``make records`` and cut in CI (signoff/pending, README).
    * - F6
      - With vdda ramping in 2 us every unit current reached six times its
        value, vt 3.2 V, and an lv diode load 1.39 V at slow_cold.
@@ -447,7 +452,10 @@ runs of the logic, and ran no ngspice.
      - chgtol: runs outside CI, recorded in the README. xtrtol: one whole
        conversion at typical and 0 V with xtrtol 1 against 7, outside CI
        (README): the exact phase ratio moved by 0.05 code and the counted
-       code by 5 codes, within its counting residue.
+       code by 5 codes, within its counting residue. chgtol 1e-15 met one
+       stop in a whole conversion (slow_cold, +40 mV, at 47.2 us); the
+       conversion now reruns a stopped transient once at a 1 ns step through
+       ``benches/whole.py`` (doc/failures/whole-circuit-timestep.rst).
 
 Worked through and found sound: the one-shot's sequence and its shared C_u,
 the I_P steering's headroom and charge share, the lock window with the

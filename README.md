@@ -46,8 +46,8 @@ line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means
 that every failure is on the list of open items in `signoff/pending`.
 
 Convert -40, 0 and +40 mV at the typical corner with the whole circuit and the
-logic in cosimulation. Each conversion is about 48 us of transient and takes
-about 72 minutes of CPU, and the three run side by side:
+logic in cosimulation. Each conversion is about 49 us of transient at typical
+and takes about 45 to 50 minutes of CPU, and the three run side by side:
 
     make demo
 
@@ -60,8 +60,9 @@ Run the tests, which build everything from source, run pytest, then
 
 Every figure comes from the schematic; no layout is drawn yet. Block rows and
 the whole-circuit rows that CI runs to the end are from CI (`bash .ci/run` in
-a fresh clone of commit 1216323, read from `build/signoff/nyarc/spec/values.csv`).
-The conversions were run outside CI, as each costs over an hour of CPU.
+a fresh clone of commit 4213f1e, read from `build/signoff/nyarc/spec/values.csv`).
+The conversions and the mismatch rows were run outside CI (`make records`),
+as they come to many CPU-hours.
 
 ### Blocks
 
@@ -94,16 +95,19 @@ window), not from a transient.
 
 | Row | Bench | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| span_typical, span_least, span_most | span | 1786.0 codes | 1775.6 codes | 1785.3 codes | 1593 to 1947 codes |
-| gain_low_ratio, gain_high_ratio | goals | 0.9942, 1.0000 (least and greatest span over typical) | | | 0.97 to 1.03 |
+| span_typical, span_least, span_most | span | 1786.0 codes | 1775.8 codes | 1785.3 codes | 1593 to 1947 codes |
+| span_locked (project row: locked, lag drift at most 0.05 ns a period) | span | 1 | 1 | 1 | at least 1 |
+| gain_low_ratio, gain_high_ratio | goals | 0.9943, 1.0000 (least and greatest span over typical) | | | 0.97 to 1.03 |
 | acquisition at -40, +40 mV | acquire | 8, 7 periods | 8, 7 periods | 8, 7 periods | at most 30 |
 | supply_current (transistors 70.1, logic 53.5) | current | 123.6 µA | | | at most 125 µA |
 | startup, the later of vdda first and vdd first | startup | 5.65 µs | 8.21 µs | 5.32 µs | at most 10 µs |
 
 The span bench starts REF, A and B at their computed lock point, lets them
-settle for 5 REF periods and measures the exact phase ratio over the next 5.
-One slow_cold span run stopped at the 2 ns step and ran through when rerun at
-1 ns (`reruns = 1`). The acquisition counts REF periods from `en` until the
+settle for 4 REF periods and measures the exact phase ratio over the next 3
+(4.55 us a run, seven of the longest REF periods). `span_locked`, a project
+row, holds both runs to one rise of A and B in every measured period and a lag
+drift of at most 0.05 ns a period. One slow_cold span run once stopped at the
+2 ns step and ran through when rerun at 1 ns (`reruns = 1`). The acquisition counts REF periods from `en` until the
 per-period phase code stays within 1 code, with dither held off; its 14 us
 run can show a lock within about 17 periods at slow_cold. The startup bench
 runs 14 us past the last rail. The comparator wells on `vdda` keep the kicks
@@ -111,26 +115,40 @@ on `vt` under 5 mV (doc/failures/vt-kicks.rst), and the slew aid's bleed
 removed a slow tail of the bias after a `vdda` ramp
 (doc/failures/bias-slew-aid-tail.rst).
 
-The conversions were run by `signoff sim signoff/nyarc.toml convert --corner
-typ` (the three inputs of the row) with a copy of the configuration whose
-time limit was 150 minutes, on this commit's netlists before the slew aid's
-bleed was added to the bias (doc/failures/bias-slew-aid-tail.rst). The +60 mV
-run is older: it ran on the netlists of commit 3abc0b6, whose bias still had
-two V_T decoupling units and whose comparator wells sat on the tail, and its
-code was read from the printed bits.
+The conversions were run outside CI by `signoff sim signoff/nyarc.toml demo
+--corner CORNER --at vin=-0.04,0,0.04` (the `demo` bench is the conversion
+without CI's time limit; `make records` runs it at every corner), on this
+commit's netlists: eight as the plain deck `benches/convert.sp`, side by side
+on 8 cores, and slow_cold's 0 and +40 mV later through `benches/whole.py`,
+beside the mismatch records. The slow_cold run at +40 mV stopped at 47.2 us
+with "timestep too small" as a plain deck; through `benches/whole.py` it met
+the same stop at the 2 ns step and ran through on its rerun with a 1 ns
+maximum step (`reruns = 1`, doc/failures/whole-circuit-timestep.rst). The +60 mV run is older: it ran on
+the netlists of commit 3abc0b6, whose bias still had two V_T decoupling units
+and whose comparator wells sat on the tail, and its code was read from the
+printed bits.
 
-| vin | Code | Ideal | Code error | Exact phase ratio over the window | `error` | CPU |
-|---|---|---|---|---|---|---|
-| -40 mV | 3200 | 3211.0 | 11.0 | 3200.77 | low | 4374 s for 49.2 us |
-| 0 | 4090 | 4096.0 | 6.0 | 4093.60 | low | 3847 s for 49.2 us |
-| +40 mV | 4985 | 4981.0 | 4.0 | 4986.44 | low | 4318 s for 49.2 us |
-| +60 mV (commit 3abc0b6) | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
+| Corner | vin | Code | Ideal | Code error | Exact phase ratio over the window | `error` | CPU |
+|---|---|---|---|---|---|---|---|
+| typ | -40 mV | 3201 | 3211.0 | 10.0 | 3200.76 | low | 2934 s for 49.2 us |
+| typ | 0 | 4090 | 4096.0 | 6.0 | 4093.60 | low | 2772 s for 49.2 us |
+| typ | +40 mV | 4987 | 4981.0 | 6.0 | 4986.42 | low | 2994 s for 49.2 us |
+| slow_cold | -40 mV | 3208 | 3211.0 | 3.0 | 3204.83 | low | 3183 s for 59.0 us |
+| slow_cold | 0 | 4090 | 4096.0 | 6.0 | 4092.39 | low | 3668 s for 59.0 us |
+| slow_cold | +40 mV | 4976 | 4981.0 | 5.0 | 4980.30 | low | 2220 s to the stop at 47.2 us, then 4019 s for 59.0 us at a 1 ns step |
+| fast_hot | -40 mV | 3206 | 3211.0 | 5.0 | 3201.56 | low | 2917 s for 41.4 us |
+| fast_hot | 0 | 4096 | 4096.0 | 0.0 | 4094.02 | low | 2688 s for 41.4 us |
+| fast_hot | +40 mV | 4986 | 4981.0 | 5.0 | 4986.62 | low | 2876 s for 41.4 us |
+| typ (commit 3abc0b6) | +60 mV | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
 
-conversion_typical allows 89 codes. REF's period was 509.6 ns (130.46 clocks,
-`dither_residue` 28.5 to 29.3 of 64). Counting adds 0.8 to 3.6 codes against
-the exact ratio. The +60 mV run stayed locked on its older netlists. On this
-commit's netlists A first slips between +57.5 and +58.75 mV at typical, and a
-conversion at +62 mV set `error` with code 8191 (doc/overrange.rst).
+conversion_typical allows 89 codes and conversion_corners 177; the largest
+error is 10 codes. REF's period was 509.6 ns at typical (130.45 clocks,
+`dither_residue` 28.5 to 29.2 of 64), 611.6 ns at slow_cold and 427.6 ns at
+fast_hot. Counting adds 0.2 to 4.4 codes against the exact ratio (case D1 of
+doc/design_review.rst). The +60 mV run stayed locked on its older netlists.
+On this commit's netlists A first slips between +57.5 and +58.75 mV at
+typical, and a conversion at +62 mV set `error` with code 8191
+(doc/overrange.rst).
 
 ### Simulator settings and CPU
 
@@ -181,33 +199,71 @@ cost 14% of the iterations and an extra edge after every event; without them
 the conversion at typical and 0 V gave an exact phase ratio of 4093.598
 against 4093.596 and a counted code of 4089 against 4090, and the slow_cold
 operating points no longer need source stepping or the transient fallback
-(doc/failures/convert-operating-point.rst). The convert deck cost 48 s of CPU a simulated
-microsecond over its first 4 us with five runs on 8 cores, and 78 to 89 s over
-whole conversions with about ten, against the 40 s
-that a 35-minute conversion needs (signoff/pending, `whole_speed`).
+(doc/failures/convert-operating-point.rst). A 3 ns maximum step in place of
+2 ns took 1% off a span run's CPU (17,338 against 17,704 time points) and
+moved its code by 0.09 code, so the step is no lever either (two core runs at
+typical and -40 mV, side by side, under a load of about ten runs).
+
+The convert deck cost 48 s of CPU a simulated microsecond over its first 4 us
+with five runs on 8 cores. Over whole conversions on this commit's netlists,
+eight side by side on 8 cores, it cost 54 to 70 s (45 to 53 CPU-minutes a
+conversion; the conversion table above), against the 40 s that a 35-minute
+conversion needs. After the levers above, what is left needs fewer sequential
+gate flips at each event in the blocks themselves; the aim stays open in
+signoff/pending (`whole_speed`) with these figures.
 
 ### CI time
 
-`bash .ci/run` in a fresh clone of commit 1216323, with an empty HOME, on 8
-cores, took 2,833 s of wall time, almost all of it in `signoff run -j 16`.
+`bash .ci/run` in a fresh clone of commit 4213f1e, with an empty HOME, on 8
+cores, took 2,340 s of wall time, almost all of it in `signoff run -j 16`.
 The CPU a simulated microsecond below is inflated by the load, since up to 16
 runs shared the 8 cores.
 
 | Bench | Runs | CPU (min) | Simulated (us) | CPU a simulated us | Share of these four benches' CPU |
 |---|---|---|---|---|---|
-| acquire | 6 | 160 | 84 | 115 s | 41% |
-| startup | 3 | 119 | 222 | 32 s (rails mostly idle) | 31% |
-| span | 3 | 85 | 36 | 142 s | 22% |
-| current | 1 | 24 | 11 | 129 s | 6% |
+| acquire | 6 | 121 | 84 | 86 s | 41% |
+| startup | 3 | 97 | 222 | 26 s (rails mostly idle) | 33% |
+| span | 3 | 55 | 27 | 120 s | 19% |
+| current | 1 | 18 | 11 | 99 s | 6% |
 | block benches, 12 benches | 64 | not printed by these decks | | | |
 | convert, offset, trim, supply | 42 | cut at 1 minute each | | | |
 
-The conversion and the mismatch benches do not fit. Nine conversions at 64 to
-73 CPU-minutes each under load, offset's 18 samples of three core runs,
-trim's 12 and supply's 3 would come to well over 1,000 CPU-minutes more,
-several times CI's 120 minutes on 8 cores, so CI cuts them at one minute and
-their rows stand in signoff/pending. The 30-minute aim is missed by this CI
-as well (47 minutes).
+The conversion and the mismatch benches do not fit. Run to the end outside
+CI (`make records`, below), the nine conversions took about 500
+CPU-minutes and the offset, trim and supply samples about 690 more, beside
+the 291 of the four benches above: about 1,480 CPU-minutes against the 960 of
+CI's 120 minutes on 8 cores, and a conversion alone (45 to 53 CPU-minutes)
+runs longer than the 40 minutes that the plan allows a run. So CI cuts them at
+one minute and their rows stand in signoff/pending with the figures from the
+records. The 30-minute aim is missed by this CI as well (39 minutes), most of
+it in the acquisition and start-up runs.
+
+### Records outside CI
+
+`make records` runs what CI cuts: the whole conversion at every corner (the
+`demo` bench) and the mismatch benches with their rows' samples (the
+`offset_record`, `trim_record` and `supply_record` benches run the same
+scripts as `offset`, `trim` and `supply` without CI's one-minute limit). The
+figures below are from those `signoff sim` runs on this commit, side by side
+on 8 cores, read from each run's `command.log`.
+
+| Row | typ | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| conversion_typical, conversion_corners (largest code error) | 10 codes | 6 codes | 5 codes | at most 89 (typical), 177 |
+| offset_trimmed, 6 samples a corner (largest) | 0.30% | 0.51% | 0.73% | at most 1.5% |
+| trim_range, 12 samples: offset over 26 usable steps, mean and 3 sigma | -0.021, -0.627 to 0.585 | | | within -0.75 to 0.75 |
+| supply_sensitivity (trimmed zero code over both rails' ranges) | 0.131% | 0.149% | 0.115% | at most 0.5% |
+
+The untrimmed offset's sigma over the 12 trim samples is 56.2 codes (3.5% of
+the least span of 1,593 codes), 2.6 times the 1.35% that the plan budgeted
+(R8 of doc/design_review.rst); the trim step is 10.38 to 11.07 codes. The
+usable trim of 26 steps still holds 3 sigma within 0.63 of its range, so the
+row is met, with less margin than the plan had. After the 27 C trim (0 to 5
+steps on these samples), A and B stayed locked at the input that pushes the
+trimmed oscillator to its window edge on all 18 offset samples
+(`edge_locked = 1`). The trimmed offset grows from typical (0.08 to 0.30%) to
+fast_hot (0.17 to 0.73%), since the trim is set at 27 C. None of the mismatch
+runs needed a rerun.
 
 ## Layout of the repository
 
