@@ -53,9 +53,14 @@ low at the stop), on this circuit at ``chgtol=1e-15``. It was one of eight
 conversions run side by side by ``signoff sim signoff/nyarc.toml demo`` (the
 plain ``benches/convert.sp`` deck); the other seven at typical, slow_cold and
 fast_hot ran through. The span bench had met the same kind of stop once at
-slow_cold, and reran it. The stop was not traced to a device: the deck saves
-only the nodes that it measures, and reaching 47 us again with every node saved
-costs about 45 CPU-minutes.
+slow_cold, and reran it. The stop is repeatable: the same deck stopped at
+47.2036 us three times. A copy of the deck that saved every node from 47.18 us
+showed where: REF's C1 comparator was tripping (``c1r`` at 1.029 V), and over
+the last three accepted points its gain node ``amp`` rose from 0.12 to 0.47 V
+and ``out`` fell from 0.46 to 0.41 V, with steps still 0.8 to 1.4 ns long. So
+the step was long as the gain stage began to flip, the mechanism described
+above; which device's iterate ran away inside the failing step was not
+printed.
 
 Fix: the conversion now runs its deck through ``benches/whole.py``, a command
 bench that writes the deck as signoff would, reruns a stopped transient once
