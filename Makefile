@@ -43,7 +43,7 @@ demo: cosim
 	signoff sim signoff/nyarc.toml demo --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
 
 # Records that CI does not run to the end (README, "Records outside CI"): the whole conversion at
-# every corner, and the mismatch benches with the samples of their rows. About 25 CPU-hours;
+# every corner, and the mismatch benches with the samples of their rows. About 20 CPU-hours;
 # RECORD_JOBS runs at once, one ngspice thread each.
 RECORD_JOBS ?= 8
 CORNERS := typ slow_cold fast_hot

@@ -162,21 +162,30 @@ def failed(text):
     return "Timestep too small" in text or "simulation(s) aborted" in text
 
 
-def run_ngspice(corner, name, settings):
-    """Write and run one deck, and rerun it once with a 1 ns maximum step if the transient stops."""
+def run_with_rerun(corner, name, write, told=""):
+    """Write a deck with write(label, step_ns) and run it, and rerun it once with a 1 ns maximum step if
+    the transient stops. Returns the label of the run that went through, whether it was the rerun, and
+    its log."""
     for step_ns, label in ((2, name), (1, f"{name}_rerun")):
         path = corner.folder / f"{label}.sp"
-        path.write_text(deck(corner, label, step_ns=step_ns, **settings))
-        print(f"run {label}: {settings}, maximum step {step_ns} ns", flush=True)
+        path.write_text(write(label, step_ns))
+        print(f"run {label}: {told}maximum step {step_ns} ns", flush=True)
         log = corner.folder / f"{label}.log"
         with log.open("w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
         if done.returncode == 0 and not failed(text):
-            print(f"  cpu_s_per_us {measure.cpu_rate(text):.1f}", flush=True)
-            return label, step_ns == 1
+            return label, step_ns == 1, text
         print(f"  ngspice stopped in {label}; see {log}", flush=True)
     raise RunError(f"ngspice failed in {name} and in its rerun with a 1 ns step")
+
+
+def run_ngspice(corner, name, settings):
+    """Write and run one core deck, with its rerun if the transient stops."""
+    label, rerun, text = run_with_rerun(
+        corner, name, lambda label, step_ns: deck(corner, label, step_ns=step_ns, **settings), f"{settings}, ")
+    print(f"  cpu_s_per_us {measure.cpu_rate(text):.1f}", flush=True)
+    return label, rerun
 
 
 RERUNS = []

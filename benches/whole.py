@@ -12,7 +12,6 @@ every figure that the deck prints, records a rerun, and then prints the bench's 
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -62,31 +61,18 @@ def main(corner):
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise core_run.RunError(f"usage: whole.py {'|'.join(BENCHES)}")
     name = sys.argv[1]
-    for step_ns, label in ((2, name), (1, f"{name}_rerun")):
-        path = corner.folder / f"{label}.sp"
-        path.write_text(deck(name, corner, step_ns))
-        print(f"run {label}: maximum step {step_ns} ns", flush=True)
-        log = corner.folder / f"{label}.log"
-        with log.open("w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle,
-                                  stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode == 0 and not core_run.failed(text):
-            break
-        print(f"  ngspice stopped in {label}; see {log}", flush=True)
-    else:
-        raise core_run.RunError(f"ngspice failed in {name} and in its rerun with a 1 ns step")
+    label, rerun, text = core_run.run_with_rerun(corner, name, lambda label, step_ns: deck(name, corner, step_ns))
     # as for a plain deck, any other ngspice error (a failed measure, say) voids the run
     errors = [line.strip() for line in text.split("\n") if re.match(r"\s*Error\b", line)]
     if errors:
         raise core_run.RunError(f"ngspice printed {len(errors)} errors in {label}, the first: {errors[0][:100]}")
-    print(f"reruns = {int(step_ns == 1)}")
+    print(f"reruns = {int(rerun)}")
     for line in text.split("\n"):
         found = FIGURE.match(line)
         if found:
             print(f"{found.group(1)} = {found.group(2)}")
     # post.py reads the deck's log as run.log
-    shutil.copyfile(log, corner.folder / "run.log")
+    shutil.copyfile(corner.folder / f"{label}.log", corner.folder / "run.log")
     BENCHES[name](corner.folder, corner.vdd)
     post.cpu(corner.folder)
 

@@ -47,3 +47,30 @@ def test_deck_that_cannot_be_written(tmp_path, monkeypatch, environment, deck, m
     monkeypatch.setattr(whole, "ROOT", tmp_path)
     with pytest.raises(core_run.RunError, match=message):
         whole.deck("broken", CORNER, 2)
+
+
+def test_stopped_transient_is_rerun_at_1ns(tmp_path, monkeypatch):
+    """The first try's log shows a stop, so the rerun's deck has a 1 ns step and its label and log come back."""
+    corner = SimpleNamespace(folder=tmp_path)
+    logs = iter(["doAnalyses: TRAN:  Timestep too small; time = 4.7e-05\n", "code = 4090\n"])
+
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write(next(logs))
+        return SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
+    label, rerun, text = core_run.run_with_rerun(corner, "convert", lambda label, step_ns: f"{label} {step_ns}n\n")
+    assert (label, rerun, text) == ("convert_rerun", True, "code = 4090\n")
+    assert (tmp_path / "convert_rerun.sp").read_text() == "convert_rerun 1n\n"
+
+
+def test_second_stop_fails(tmp_path, monkeypatch):
+    corner = SimpleNamespace(folder=tmp_path)
+
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write("tran simulation(s) aborted\n")
+        return SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
+    with pytest.raises(core_run.RunError, match="and in its rerun"):
+        core_run.run_with_rerun(corner, "convert", lambda label, step_ns: "")
