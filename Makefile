@@ -40,30 +40,11 @@ build/logic/power.txt: build/logic/nyarc_ctrl.v tests/logic/tb_power.sv design/l
 # whole-circuit conversion at -40, 0 and +40 mV, typical corner
 .PHONY: demo test check
 demo: cosim
-	signoff sim signoff/nyarc.toml demo --corner typ --at vin=-0.04,0,0.04 --out build/signoff/demo
+	signoff sim signoff/nyarc.toml convert --corner typ --at vin=-0.04,0,0.04 -j 3 --out build/signoff/demo
 
-# Records that CI does not run to the end (README, "Records outside CI"): the whole conversion at
-# every corner, and the mismatch benches with the samples of their rows. About 20 CPU-hours;
-# RECORD_JOBS runs at once, one ngspice thread each.
-RECORD_JOBS ?= 8
-CORNERS := typ slow_cold fast_hot
-.PHONY: records
-records: cosim
-	for corner in $(CORNERS); do \
-	  signoff sim signoff/nyarc.toml demo --corner $$corner --at vin=-0.04,0,0.04 -j $(RECORD_JOBS) \
-	    --out build/records/convert_$$corner || exit 1; \
-	  signoff sim signoff/nyarc.toml offset_record --corner $$corner --samples 6 -j $(RECORD_JOBS) \
-	    --out build/records/offset_$$corner || exit 1; \
-	  signoff sim signoff/nyarc.toml supply_record --corner $$corner -j $(RECORD_JOBS) \
-	    --out build/records/supply_$$corner || exit 1; \
-	done
-	signoff sim signoff/nyarc.toml trim_record --corner typ --samples 12 -j $(RECORD_JOBS) \
-	  --out build/records/trim_typ
-
-# pytest, then every configuration in signoff/, then the open items
-# Sixteen jobs start every long whole-circuit run at once. With signoff's default
-# they ran four at a time, which would take CI past its two hours.
-JOBS ?= 16
+# pytest, then every configuration in signoff/, then the open items. One ngspice a core: more runs
+# than cores do less work in all, not more.
+JOBS ?= $(shell nproc)
 
 test: all
 	python3 -m pytest -v tests

@@ -25,6 +25,5 @@ save v(ref) v(phase) v(out_a) v(out_b) v(en)
 tran 0.1n 14u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-rusage time
 wrdata acquire.txt v(ref) v(phase) v(out_a) v(out_b) v(en)
 .endc

@@ -33,7 +33,6 @@ stop when time > $&tread
 resume
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-rusage time
 let tread = tvalid + 20n
 let vdd = v(pvdd)[0]
 let half = vdd / 2

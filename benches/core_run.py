@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -21,14 +22,24 @@ MAX_STEPS = 63
 # still drifted by 0.11 ns a period after 12 us. B held 26 steps at +40 mV at fast_hot.
 USABLE_STEPS = 26
 
-# A run is as long as 7 of the longest REF periods (610 ns at slow_cold): 4 to settle and 3 to measure,
-# so that a phase code costs about 4.5 us. From the computed lock point the per-period code comes within
-# 0.5 code of its final value after 4 periods at every corner, and moves by under 0.1 code a period after
-# that (span runs of CI at commit 1216323).
-PERIOD_BOUND_US = 0.65
+# A segment of a run lasts SETTLE_PERIODS then PERIODS of REF's longest period at the run's corner.
+# From the computed lock point the per-period code comes within 0.5 code of its final value after
+# 4 periods at every corner, and moves by under 0.1 code a period after that (span runs of CI at
+# commit 1216323).
 SETTLE_PERIODS = 4
 PERIODS = 3
-RUN_US = PERIOD_BOUND_US * (SETTLE_PERIODS + PERIODS)
+
+# REF's longest period in a core run at each corner's process, with room for mismatch and the rails.
+# With dither low REF measured 508.6 ns at typ, 611.6 ns at slow_cold and 427.1 ns at fast_hot (CI of
+# commit 4213f1e), and the trim's 27 C runs 606 to 616 ns on ss and 411 ns on ff (signoff sim of the
+# trim and offset benches with 2 samples). REF's period sigma from mismatch is under 0.8%.
+PERIOD_BOUND_US = {"typ": 0.56, "slow_cold": 0.65, "fast_hot": 0.47}
+NOMINAL_TEMP = 27
+
+# Runs are not folded where the lock settles slowly. At typ, a step of the input from 0 to -40 mV
+# left the code 63 codes from its own run after 4 periods, with the lag still drifting by 1.05 ns a
+# period, so the trimmed code and the edge lock take a run each. A rail step of 0.3 to 0.6 V in
+# 100 ns threw REF out of its period for several microseconds, so each rail setting takes a run too.
 V_T = 1.0
 
 
@@ -120,36 +131,97 @@ def initial_conditions(vin, sign, steps, vdd):
     return lines
 
 
-def deck(corner, name, vin=0.0, sign=0, steps=0, later=None, temp=None, vdd=None, vdda=None, step_ns=2, dither=False):
-    """A deck of the analog core started at its lock point, with its bench sources, at the corner unless told otherwise.
+@dataclass
+class Segment:
+    """Settings held for one part of a run: the bridge input, the trim steps and the rails (the corner's when None)."""
+    vin: float = 0.0
+    steps: int = 0
+    vdd: float = None
+    vdda: float = None
+    settle: int = SETTLE_PERIODS
+
+    def rails(self, corner):
+        return (corner.vdd if self.vdd is None else self.vdd, corner.vdda if self.vdda is None else self.vdda)
+
+
+def period_bound(corner):
+    """REF's longest period in microseconds for a run at this corner's process, or the longest of all for another corner."""
+    return PERIOD_BOUND_US.get(corner.name, max(PERIOD_BOUND_US.values()))
+
+
+def segment_ends(segments, bound):
+    """End time of each segment in seconds."""
+    ends, now = [], 0.0
+    for segment in segments:
+        now += (segment.settle + PERIODS) * bound * 1e-6
+        ends.append(now)
+    return ends
+
+
+def pwl(levels, ends, edge):
+    """A PWL source text that holds each level until its segment's end and moves to the next over `edge` seconds."""
+    points = [f"0 {levels[0]:.6g}"]
+    for level, before, end in zip(levels[1:], levels, ends):
+        points += [f"{end:.6g} {before:.6g}", f"{end + edge:.6g} {level:.6g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
+    """A deck of the analog core started at the lock point of its first segment, stepping its sources between segments.
 
     With dither set, kit tie cells hold both dither bits high for the whole run, REF's longest period."""
-    vdd = vdd if vdd is not None else corner.vdd
+    if not segments:
+        raise RunError(f"{name}: a run needs at least one segment")
+    if len({segment.rails(corner) for segment in segments}) != 1:
+        raise RunError(f"{name}: the rails must stay the same through a run")
+    bound = period_bound(corner)
+    ends = segment_ends(segments, bound)
+    vdd, vdda = segments[0].rails(corner)
+    vin = [segment.vin for segment in segments]
+    first = segments[0]
     tie = "sg13g2_tiehi" if dither else "sg13g2_tielo"
-    run_us = RUN_US * (1 if later is None else 2)
     lines = [
         f"NYARC core run {name}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         *(f".include {ROOT / path}" for path in ("benches/bridge.inc", "analog/core.spice", "analog/nyarc.spice")),
-        f".param vin={vin} tsign={sign} tsteps={steps} tlater={steps if later is None else later} tswitch={RUN_US:g}u",
-        f".param vdd={vdd} vdda={vdda if vdda is not None else corner.vdda}",
+        f".param vdd={vdd} vdda={vdda}",
     ]
     if temp is not None:
         lines.append(f".temp {temp}")
+
+    # rails, the bench's own buffers on a rail of their own
+    lines += [f"vvdda vdda 0 {vdda}", f"vvdd vdd 0 {vdd}", f"vvddb vddb 0 {vdd}"]
+
+    # bridge set for the first input, then stepped by series sources at its outputs
+    steps_p = [(value - vin[0]) / 2 for value in vin]
     lines += [
-        f".include {ROOT / 'benches/analog.inc'}",
+        f"xbr bridgep bridgen 0 bench_bridge vcm={corner.vcm} vin={vin[0]}",
+        f"vinp inp bridgep {pwl(steps_p, ends, 10e-9)}",
+        f"vinn bridgen inn {pwl(steps_p, ends, 10e-9)}",
+        "xref vref 0 bench_vref",
+    ]
+
+    # trim pins from the tester, through 1 kohm
+    lines.append(f"v6 s6 0 {vdd * sign}")
+    for bit in range(6):
+        levels = [vdd * ((segment.steps >> bit) & 1) for segment in segments]
+        lines.append(f"v{bit} s{bit} 0 {pwl(levels, ends, 1e-9)}")
+    lines += [f"r{bit} s{bit} trim{bit} 1k" for bit in range(7)]
+
+    lines += [
+        "xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b",
+        "+ nyarc_analog",
         f".include {ROOT / 'benches/loads.inc'}",
         "xen en vddb 0 bench_enable",
         f"xd0 dth0 vddb 0 {tie}",
         f"xd1 dth1 vddb 0 {tie}",
-        *initial_conditions(vin, sign, steps, vdd),
+        *initial_conditions(first.vin, sign, first.steps, vdd),
         ".control",
         "save " + " ".join(f"v({signal})" for signal in SIGNALS),
-        f"tran 0.1n {run_us:g}u 0 {step_ns}n",
+        f"tran 0.1n {ends[-1] * 1e6:.6g}u 0 {step_ns}n",
         "let simulated_us = time[length(time) - 1] * 1e6",
         "print simulated_us",
-        "rusage time",
         f"wrdata {name}.txt " + " ".join(f"v({signal})" for signal in SIGNALS),
         ".endc",
         ".end",
@@ -162,6 +234,16 @@ def failed(text):
     return "Timestep too small" in text or "simulation(s) aborted" in text
 
 
+def child_cpu_seconds():
+    """User and system time of every finished child process so far, from the operating system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CPU seconds and simulated microseconds of every ngspice run of this process, reruns included
+CPU = {"seconds": 0.0, "simulated_us": 0.0}
+
+
 def run_with_rerun(corner, name, write, told=""):
     """Write a deck with write(label, step_ns) and run it, and rerun it once with a 1 ns maximum step if
     the transient stops. Returns the label of the run that went through, whether it was the rerun, and
@@ -171,21 +253,28 @@ def run_with_rerun(corner, name, write, told=""):
         path.write_text(write(label, step_ns))
         print(f"run {label}: {told}maximum step {step_ns} ns", flush=True)
         log = corner.folder / f"{label}.log"
+        before = child_cpu_seconds()
         with log.open("w") as handle:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
+        seconds = child_cpu_seconds() - before
         text = log.read_text(errors="replace")
+        simulated = measure.simulated_us(text) if "simulated_us" in text else 0.0
+        CPU["seconds"] += seconds
+        CPU["simulated_us"] += simulated
+        print(f"  cpu {seconds:.1f} s for {simulated:.3f} us", flush=True)
         if done.returncode == 0 and not failed(text):
             return label, step_ns == 1, text
         print(f"  ngspice stopped in {label}; see {log}", flush=True)
     raise RunError(f"ngspice failed in {name} and in its rerun with a 1 ns step")
 
 
-def run_ngspice(corner, name, settings):
-    """Write and run one core deck, with its rerun if the transient stops."""
-    label, rerun, text = run_with_rerun(
-        corner, name, lambda label, step_ns: deck(corner, label, step_ns=step_ns, **settings), f"{settings}, ")
-    print(f"  cpu_s_per_us {measure.cpu_rate(text):.1f}", flush=True)
-    return label, rerun
+def print_cpu():
+    """Print the CPU of every ngspice run so far, and its rate a simulated microsecond."""
+    if CPU["simulated_us"] <= 0:
+        raise RunError("no simulated time to rate the CPU against")
+    print(f"cpu_s = {CPU['seconds']:.1f}")
+    print(f"simulated_us = {CPU['simulated_us']:.3f}")
+    print(f"cpu_s_per_us = {CPU['seconds'] / CPU['simulated_us']:.2f}")
 
 
 RERUNS = []
@@ -193,11 +282,10 @@ RERUNS = []
 
 @dataclass
 class Result:
-    """Figures of one run: the code and lock over its last periods, and over the periods before a trim change."""
+    """Figures of one segment's last periods: the code, lock, REF's period and the lag drift."""
     code: float
     locked: bool
     period_ns: float
-    before: float = None
     drift_ns: float = None
 
 
@@ -225,33 +313,46 @@ def lag_drift(wave, vdd, periods):
     return max(abs(value) for value in beats)
 
 
-def simulate(corner, name, **settings):
-    """Run one deck and measure its last periods, and those before a later trim change."""
-    label, rerun = run_ngspice(corner, name, settings)
+def measure_segments(wave, vdd, segments, ends):
+    """Figures of each segment's last periods, after checking that REF fitted its settling and measured periods in it."""
+    rises = measure.crossings(wave["time"], wave["ref"], vdd / 2)
+    results, start = [], 0.0
+    for index, (segment, end) in enumerate(zip(segments, ends)):
+        inside = sum(start < t <= end for t in rises)
+        if inside < segment.settle + PERIODS:
+            raise RunError(f"segment {index + 1}: REF rose {inside} times, fewer than the {segment.settle + PERIODS} "
+                           f"periods it holds, so REF is slower than the run's bound")
+        part = measure.until(wave, end) if index < len(segments) - 1 else wave
+        result = Result(measure.phase_code(part, vdd, PERIODS), measure.locked(part, vdd, PERIODS),
+                        measure.period(part, vdd, PERIODS) * 1e9, lag_drift(part, vdd, PERIODS) * 1e9)
+        results.append(result)
+        start = end
+    return results
+
+
+def simulate(corner, name, segments, sign=0, temp=None, dither=False):
+    """Run one deck of one or more segments and return the figures of each segment's last periods."""
+    label, rerun = run_with_rerun(
+        corner, name, lambda label, step_ns: deck(corner, label, segments, sign, temp, step_ns, dither),
+        f"{len(segments)} segments, sign {sign}, ")[:2]
     if rerun:
         RERUNS.append(name)
     wave = measure.read_wrdata(corner.folder / f"{label}.txt", SIGNALS)
-    vdd = settings.get("vdd") or corner.vdd
-    result = Result(measure.phase_code(wave, vdd, PERIODS), measure.locked(wave, vdd, PERIODS),
-                    measure.period(wave, vdd, PERIODS) * 1e9)
-    result.drift_ns = lag_drift(wave, vdd, PERIODS) * 1e9
-    if settings.get("later") is not None:
-        before = measure.until(wave, RUN_US * 1e-6)
-        result.before = measure.phase_code(before, vdd, PERIODS)
-        result.locked = result.locked and measure.locked(before, vdd, PERIODS)
-        print(f"  code before the trim change {result.before:.2f}", flush=True)
-    print(f"  code {result.code:.2f}, locked {int(result.locked)}, period {result.period_ns:.2f} ns, "
-          f"lag drift {result.drift_ns:.3f} ns a period", flush=True)
-    return result
+    results = measure_segments(wave, segments[0].rails(corner)[0], segments, segment_ends(segments, period_bound(corner)))
+    for index, result in enumerate(results):
+        print(f"  segment {index + 1}: code {result.code:.2f}, locked {int(result.locked)}, period "
+              f"{result.period_ns:.2f} ns, lag drift {result.drift_ns:.3f} ns a period", flush=True)
+    return results
 
 
-def holds_lock(corner, name, **settings):
+def holds_lock(corner, name, segment, sign=0, dither=False):
     """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a single run can't tell."""
-    run = simulate(corner, name, **settings)
+    run = simulate(corner, name, [segment], sign, dither=dither)[-1]
     drift = run.drift_ns if run.locked else math.inf
     if SETTLED_DRIFT_NS < drift < DRIFTING_NS:
-        run = simulate(corner, f"{name}_long", later=settings.get("steps", 0), **settings)
-        drift = run.drift_ns if run.locked else math.inf
+        runs = simulate(corner, f"{name}_long", [segment, Segment(segment.vin, segment.steps, segment.vdd, segment.vdda)],
+                        sign, dither=dither)
+        drift = runs[-1].drift_ns if all(run.locked for run in runs) else math.inf
     return drift <= SETTLED_DRIFT_NS
 
 
@@ -261,26 +362,31 @@ def trim_side(code):
 
 
 def nearest_steps(code, step):
-    """Nearest whole trim step to cancel an offset, within the DAC's range."""
+    """Nearest whole trim step to cancel an offset, and whether it lies within the usable range.
+
+    A die that needs more steps than keep A and B locked at full scale is rejected; it gets the usable
+    range's largest trim here so that its figures still print."""
     if step <= 0:
         raise RunError(f"trim step of {step:.3f} codes: the trim does not move the code")
-    return min(MAX_STEPS, round(abs(code - MID) / step))
+    steps = round(abs(code - MID) / step)
+    return min(USABLE_STEPS, steps), steps <= USABLE_STEPS
 
 
 def untrimmed_and_step(corner):
     """Untrimmed code, then the step from 16 steps on A, in one run at 27 C and nominal rails."""
-    run = simulate(corner, "untrimmed", sign=0, steps=0, later=16, temp=27, vdd=1.2, vdda=3.3)
-    return run.before, abs(run.code - run.before) / 16
+    runs = simulate(corner, "untrimmed", [Segment(0.0, 0, 1.2, 3.3), Segment(0.0, 16, 1.2, 3.3)], sign=0, temp=NOMINAL_TEMP)
+    return runs[0].code, abs(runs[1].code - runs[0].code) / 16
 
 
 def trim_at_27(corner):
     """The tester's procedure at 27 C and nominal rails: untrimmed code, 16-step code on A, nearest step."""
     untrimmed, step = untrimmed_and_step(corner)
     sign = trim_side(untrimmed)
-    steps = nearest_steps(untrimmed, step)
+    steps, fits = nearest_steps(untrimmed, step)
     print(f"untrimmed = {abs(untrimmed - MID):.3f}")
     print(f"step_codes = {step:.4f}")
     print(f"trim_steps = {steps}")
+    print(f"trim_fits = {int(fits)}")
     return untrimmed, sign, step, steps
 
 
@@ -288,6 +394,7 @@ def run(main):
     """Call a bench's main and turn a failure into a clear message and a non-zero exit."""
     try:
         main(Corner())
+        print(f"reruns = {len(RERUNS)}")
+        print_cpu()
     except (RunError, measure.MeasureError) as error:
         sys.exit(f"bench failed: {error}")
-    print(f"reruns = {len(RERUNS)}")

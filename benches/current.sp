@@ -16,7 +16,6 @@ save v(ref) i(vvdda) i(vvdd)
 tran 0.1n 11u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-rusage time
 meas tran t0 when v(ref)=0.6 rise=10
 meas tran t1 when v(ref)=0.6 rise=20
 meas tran qa integ i(vvdda) from=t0 to=t1

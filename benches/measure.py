@@ -143,25 +143,21 @@ def settled_period(wave, vdd, start_time, tolerance_codes=1.0):
     return settled, codes
 
 
-def cpu_rate(log_text):
-    """CPU seconds a simulated microsecond, from the 'Total analysis time' lines of ngspice's rusage and the
-    'simulated_us' lines that a deck prints after each transient."""
-    seconds, simulated = [], []
+def simulated_us(log_text):
+    """Simulated microseconds of a log, summed over the 'simulated_us' lines that a deck prints after each transient."""
+    total, found = 0.0, 0
     for line in log_text.split("\n"):
         name, _, value = line.partition("=")
-        name = name.strip()
-        if name not in ("Total analysis time (seconds)", "simulated_us"):
+        if name.strip() != "simulated_us":
             continue
         try:
-            number = float(value.split()[0])
+            total += float(value.split()[0])
         except (IndexError, ValueError):
-            raise MeasureError(f"{name} = {value.strip()!r} is not a number") from None
-        (seconds if name.startswith("Total") else simulated).append(number)
-    if not seconds or len(seconds) != len(simulated):
-        raise MeasureError(f"{len(seconds)} analysis times against {len(simulated)} simulated spans in the log")
-    if sum(simulated) <= 0:
+            raise MeasureError(f"simulated_us = {value.strip()!r} is not a number") from None
+        found += 1
+    if not found or total <= 0:
         raise MeasureError("no simulated time in the log")
-    return sum(seconds) / sum(simulated)
+    return total
 
 
 def main(arguments):

@@ -32,11 +32,12 @@ def main(corner):
     name = f"over_{'p' if vin >= 0 else 'm'}{abs(vin) * 1e3:.1f}mv".replace(".", "p")
 
     # run from the computed lock point
-    settings = {"vin": vin}
+    segments = [core_run.Segment(vin)]
     if float(os.environ.get("SIGNOFF_LONG", "0")) == 1:
-        settings["later"] = 0
+        segments.append(core_run.Segment(vin))
         name += "_long"
-    label, _ = core_run.run_ngspice(corner, name, settings)
+    label = core_run.run_with_rerun(
+        corner, name, lambda label, step_ns: core_run.deck(corner, label, segments, step_ns=step_ns))[0]
     wave = measure.read_wrdata(corner.folder / f"{label}.txt", core_run.SIGNALS)
     vdd = corner.vdd
 
@@ -58,7 +59,6 @@ def main(corner):
     print(f"beat_a_ns = {beat_ns(wave, vdd, 'out_a', core_run.PERIODS):.3f}")
     print(f"beat_b_ns = {beat_ns(wave, vdd, 'out_b', core_run.PERIODS):.3f}")
     print(f"period_ns = {measure.period(wave, vdd, core_run.PERIODS) * 1e9:.3f}")
-    print(f"cpu_s_per_us = {measure.cpu_rate((corner.folder / f'{label}.log').read_text(errors='replace')):.1f}")
 
 
 if __name__ == "__main__":

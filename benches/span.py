@@ -1,12 +1,12 @@
 """Span from -40 to +40 mV"""
 
 import core_run
-from core_run import SETTLED_DRIFT_NS
+from core_run import SETTLED_DRIFT_NS, Segment
 
 
 def main(corner):
-    low = core_run.simulate(corner, "span_low", vin=-0.04)
-    high = core_run.simulate(corner, "span_high", vin=0.04)
+    low = core_run.simulate(corner, "span_low", [Segment(-0.04)])[-1]
+    high = core_run.simulate(corner, "span_high", [Segment(0.04)])[-1]
     # A code from a slowly slipping oscillator still looks locked once a period, so the lag drift
     # counts as well (doc/failures/lock-check-slow-drift.rst).
     drift = max(low.drift_ns, high.drift_ns)

@@ -1,10 +1,7 @@
-"""A whole-circuit deck run once, and once more with a 1 ns maximum step if its transient stops.
+"""Whole-circuit decks, rerun at a 1 ns step if a transient stops
 
-At chgtol=1e-15 a whole conversion at slow_cold and +40 mV stopped with 'timestep too small' at 47.2 us
-(doc/failures/whole-circuit-timestep.rst). A plain deck can't rerun, since any ngspice error voids its
-run, so the whole-circuit benches that need it run their deck through this script: it inlines the
-deck's includes, adds signoff's header, cells and parameters as signoff does for a plain deck, prints
-every figure that the deck prints, records a rerun, and then prints the bench's figures from post.py.
+A plain deck can't rerun, since any ngspice error voids its run, and can't see its own CPU time, so the
+whole-circuit benches run their deck through this script (doc/failures/whole-circuit-timestep.rst).
 
     python3 benches/whole.py convert
 """
@@ -17,11 +14,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core_run  # noqa: E402
-import measure  # noqa: E402
 import post  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = {"convert": post.convert}
+BENCHES = {name: post.BENCHES[name] for name in ("convert", "acquire", "current", "startup")}
 STEP = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)2n\s*$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAMETERS = ("VDD", "VDDA", "VCM", "VIN")
@@ -46,9 +42,10 @@ def deck(name, corner, step_ns):
     """The bench's deck with signoff's header, cells and parameters, at a maximum step of step_ns."""
     body = inlined(ROOT / "benches" / f"{name}.sp")
     steps = [index for index, line in enumerate(body) if STEP.match(line)]
-    if len(steps) != 1:
-        raise core_run.RunError(f"benches/{name}.sp: {len(steps)} lines 'tran ... 2n' where one was expected")
-    body[steps[0]] = STEP.sub(rf"\g<1>{step_ns}n", body[steps[0]])
+    if not steps or len(steps) != sum(line.lstrip().lower().startswith("tran ") for line in body):
+        raise core_run.RunError(f"benches/{name}.sp: every transient must be a line 'tran ... 2n'")
+    for index in steps:
+        body[index] = STEP.sub(rf"\g<1>{step_ns}n", body[index])
     parameters = [f".param {key.lower()}={os.environ[f'SIGNOFF_{key}']}" for key in PARAMETERS
                   if f"SIGNOFF_{key}" in os.environ]
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
@@ -62,23 +59,20 @@ def main(corner):
         raise core_run.RunError(f"usage: whole.py {'|'.join(BENCHES)}")
     name = sys.argv[1]
     label, rerun, text = core_run.run_with_rerun(corner, name, lambda label, step_ns: deck(name, corner, step_ns))
+    if rerun:
+        core_run.RERUNS.append(name)
     # as for a plain deck, any other ngspice error (a failed measure, say) voids the run
     errors = [line.strip() for line in text.split("\n") if re.match(r"\s*Error\b", line)]
     if errors:
         raise core_run.RunError(f"ngspice printed {len(errors)} errors in {label}, the first: {errors[0][:100]}")
-    print(f"reruns = {int(rerun)}")
     for line in text.split("\n"):
         found = FIGURE.match(line)
-        if found:
+        if found and found.group(1) != "simulated_us":
             print(f"{found.group(1)} = {found.group(2)}")
     # post.py reads the deck's log as run.log
     shutil.copyfile(corner.folder / f"{label}.log", corner.folder / "run.log")
     BENCHES[name](corner.folder, corner.vdd)
-    post.cpu(corner.folder)
 
 
 if __name__ == "__main__":
-    try:
-        main(core_run.Corner())
-    except (core_run.RunError, measure.MeasureError) as error:
-        sys.exit(f"bench failed: {error}")
+    core_run.run(main)

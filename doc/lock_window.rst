@@ -22,9 +22,10 @@ Judging lock near the edge
 
 Every figure below comes from lock-point core runs (``core_run.simulate``),
 which start REF, A and B at their computed lock point and ran 6 us, five REF
-periods to settle and five to measure. (Core runs now last seven of the longest
-REF periods, 4.55 us: four to settle and three to measure. The figures below
-were not rerun with that length.) Near the late edge, the count of rises
+periods to settle and five to measure. (Core runs now last seven of the corner's
+longest REF period, 3.92 us at typ, 4.55 us at slow_cold and 3.29 us at
+fast_hot: four to settle and three to measure. The figures below were not
+rerun with that length.) Near the late edge, the count of rises
 that ``locked`` makes is not enough. An oscillator just past the edge falls
 behind REF by a few ns a period and needs over a hundred periods to lose a
 whole one, so a 6 us run still sees exactly one rise in every period (see
@@ -34,8 +35,8 @@ Each core run therefore also prints the lag drift, which is how far A's and
 B's mean periods over the measured periods differ from REF's.
 ``core_run.holds_lock`` takes a run as held when it is locked and its drift is
 at most 0.05 ns a period. A drift between 0.05 and 1 ns a period is judged on
-a second run of 12 us at the same trim (``later`` set to the same step count),
-whose last five periods must then drift by at most 0.05 ns. Inside the window
+a second run of twice the length at the same trim (two segments of seven periods),
+whose last three periods must then drift by at most 0.05 ns. Inside the window
 the lag settles by a factor of about 0.3 to 0.6 a period and the drift is
 under 0.02 ns. One step past the edge it is about 2 ns a period.
 
@@ -185,16 +186,24 @@ and the same at slow_cold and fast_hot.
 Checking the range and the dither edge
 --------------------------------------
 
-A command bench script that runs ``holds_lock`` four times at the corner
-prints both checks: ``usable_held`` for the trim of ``USABLE_STEPS`` on A at
--40 mV and on B at +40 mV, and ``dither_held`` for no trim with both dither
-bits high at +40 and -40 mV. It is ``benches/lock_window.py``, the bench
-``window`` of signoff/nyarc.toml, which no row uses
-(``signoff sim signoff/nyarc.toml window --corner fast_hot``). It was run from
-a copy in the run folder with the same content. At fast_hot its four runs gave the same
-codes and drifts as the runs above (2910.74, 5277.62, 4986.56 and 3201.53,
-drifts of 0.001 to 0.004 ns a period), with ``usable_held = 1`` and
-``dither_held = 1``. It was not run at typ or slow_cold.
+The ``usable`` bench (``benches/usable.py``) runs ``holds_lock`` twice at
+every corner in CI: A with ``USABLE_STEPS`` of trim at -40 mV and B with the
+same trim at +40 mV. Its figure ``usable_held`` feeds the project row
+``usable_trim_locked``, so a change that shrinks the lock window fails CI
+instead of leaving the trim bench's divisor too large. Since signoff's benches
+share no results, the trim bench reads the same constant.
+
+The offset bench caps the 27 C trim at ``USABLE_STEPS``. A die that needs
+more is rejected, as the tester's procedure rejects it, and prints
+``trim_fits = 0``, which fails the row ``offset_trim_fits``. Each sample's
+lock at its edge input after the trim feeds the row ``offset_edge_locked``.
+
+The dither check (no trim, both dither bits high, +40 and -40 mV) stays in
+``benches/lock_window.py``, the bench ``window`` of signoff/nyarc.toml, which
+no row uses (``signoff sim signoff/nyarc.toml window --corner fast_hot``). At
+fast_hot its runs gave codes 4986.56 and 3201.53 with drifts of 0.001 to
+0.004 ns a period and ``dither_held = 1``, on 4.55 us runs before the runs
+were cut to seven of each corner's longest REF periods.
 
 Netlists
 --------

@@ -12,10 +12,12 @@ import core_run  # noqa: E402
 import measure  # noqa: E402
 import offset  # noqa: E402
 import post  # noqa: E402
+import supply  # noqa: E402
 import trim  # noqa: E402
 
 VDD = 1.2
 T = 500e-9
+CORNER = SimpleNamespace(name="typ", temp=27, header="header.spice", netlist="cells.spice", vdd=1.2, vdda=3.3, vcm=0.6)
 EDGE = 0.2e-9
 
 
@@ -116,8 +118,10 @@ def test_read_wrdata_good_and_garbled(tmp_path):
 
 
 def test_printed_and_logic_current(tmp_path):
-    (tmp_path / "run.log").write_text("vdda_ua = 6.5e+01\nvdd_ua = 4.0e+00\n")
-    assert post.printed(tmp_path, "vdda_ua") == pytest.approx(65.0)
+    (tmp_path / "run.log").write_text("vdda_ua = 6.5e+01\nvdd_ua = 4.0e+00\nvdda_ua = 66\nvdd_ua = much\n")
+    assert post.printed(tmp_path, "vdda_ua") == pytest.approx(66.0)
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        post.printed(tmp_path, "vdd_ua")
     with pytest.raises(measure.MeasureError, match="printed no"):
         post.printed(tmp_path, "missing_ua")
     power = tmp_path / "power.txt"
@@ -145,9 +149,12 @@ def test_startup_time_takes_the_later_event():
 def test_trim_side_and_nearest_step():
     assert core_run.trim_side(4200.0) == 0
     assert core_run.trim_side(3990.0) == 1
-    assert core_run.nearest_steps(4096 + 53.0, 10.6) == 5
-    assert core_run.nearest_steps(4096 - 53.0, 10.6) == 5
-    assert core_run.nearest_steps(4096 + 5000.0, 10.6) == 63
+    assert core_run.nearest_steps(4096 + 53.0, 10.6) == (5, True)
+    assert core_run.nearest_steps(4096 - 53.0, 10.6) == (5, True)
+    usable = core_run.USABLE_STEPS
+    assert core_run.nearest_steps(4096 + 10.6 * usable, 10.6) == (usable, True)
+    assert core_run.nearest_steps(4096 - 10.6 * (usable + 1), 10.6) == (usable, False)
+    assert core_run.nearest_steps(4096 + 5000.0, 10.6) == (usable, False)
     with pytest.raises(core_run.RunError, match="does not move"):
         core_run.nearest_steps(4100.0, 0.0)
 
@@ -207,12 +214,46 @@ def test_window_noise_of_white_noise():
         post.window_noise([1.0], [1e-12], window)
 
 
+CORNER_TIMING = "rise1 = 2.77e-07\nref_period_ns = 514\nramp_share = 0.98\nip_lag_ua = 7.2\n"
+
+
+def test_noise_takes_its_corner_timing(tmp_path, capsys):
+    white = [f"{f:.6e} {1e-12:.6e}" for f in (10.0 * 10 ** (k / 20) for k in range(141))]
+    (tmp_path / "noise.txt").write_text("\n".join(white) + "\n")
+    (tmp_path / "run.log").write_text(CORNER_TIMING)
+    assert post.corner_timing(tmp_path) == pytest.approx((514e-9, 7.2e-6, 0.98))
+    typical = figures_of(capsys, post.noise, tmp_path)
+    expected = measure.FULL * 0.98 / 7.2e-6 * typical["window_current_pa"] * 1e-12
+    assert typical["code_rms_lsb"] == pytest.approx(expected, rel=1e-3)
+
+    # a longer period averages more, a larger I_P and a shorter ramp gain less
+    (tmp_path / "run.log").write_text("ref_period_ns = 611\nramp_share = 0.96\nip_lag_ua = 6.6\n")
+    slow = figures_of(capsys, post.noise, tmp_path)
+    assert slow["window_current_pa"] == pytest.approx(typical["window_current_pa"] * (514 / 611) ** 0.5, rel=0.05)
+    expected = measure.FULL * 0.96 / 6.6e-6 * slow["window_current_pa"] * 1e-12
+    assert slow["code_rms_lsb"] == pytest.approx(expected, rel=1e-3)
+
+    # missing, garbled or implausible timing fails
+    for log, message in (("ref_period_ns = 514\nramp_share = 0.98\n", "no ip_lag_ua"),
+                         ("ref_period_ns = nan?\nramp_share = 0.98\nip_lag_ua = 7.2\n", "not a number"),
+                         ("ref_period_ns = 5.14\nramp_share = 0.98\nip_lag_ua = 7.2\n", "REF's period"),
+                         ("ref_period_ns = 514\nramp_share = 1.7\nip_lag_ua = 7.2\n", "T_R/T_L"),
+                         ("ref_period_ns = 514\nramp_share = 0.98\nip_lag_ua = 0\n", "I_P")):
+        (tmp_path / "run.log").write_text(log)
+        with pytest.raises(measure.MeasureError, match=message):
+            post.noise(tmp_path, VDD)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(measure.MeasureError, match="no log"):
+        post.noise(tmp_path, VDD)
+
+
 def test_noise_figures_and_garbled_spectrum(tmp_path, capsys):
     lines = [f"{f:.6e} {1e-12:.6e}" for f in (10.0 * 10 ** (k / 20) for k in range(141))]
     (tmp_path / "noise.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "run.log").write_text(CORNER_TIMING)
     figures = figures_of(capsys, post.noise, tmp_path)
     assert figures["density_100k_pa"] == pytest.approx(1.0, rel=1e-3)
-    window = post.WINDOW_OVER_T_L * post.T_L
+    window = post.WINDOW_OVER_T_L * 514e-9
     assert figures["window_current_pa"] == pytest.approx(1.0 / (2 * window) ** 0.5, rel=0.05)
     (tmp_path / "noise.txt").write_text("1e3 x\n")
     with pytest.raises(measure.MeasureError, match="not a frequency"):
@@ -222,20 +263,18 @@ def test_noise_figures_and_garbled_spectrum(tmp_path, capsys):
         post.noise(tmp_path, VDD)
 
 
-def test_cpu_rate_sums_every_transient():
-    log = ("simulated_us = 4\nTotal analysis time (seconds) = 100\n"
-           "simulated_us = 6\nTotal analysis time (seconds) = 300\n")
-    assert measure.cpu_rate(log) == pytest.approx(40.0)
-    assert measure.cpu_rate("simulated_us = 2\nTotal analysis time (seconds) = 50\n") == pytest.approx(25.0)
+def test_simulated_us_sums_every_transient():
+    assert measure.simulated_us("simulated_us = 4\nTotal analysis time (seconds) = 100\nsimulated_us = 6\n") == pytest.approx(10.0)
+    assert measure.simulated_us("simulated_us = 2.5\n") == pytest.approx(2.5)
 
 
-def test_cpu_rate_garbled_or_missing():
+def test_simulated_us_garbled_or_missing():
     with pytest.raises(measure.MeasureError, match="not a number"):
-        measure.cpu_rate("simulated_us = many\nTotal analysis time (seconds) = 1\n")
-    with pytest.raises(measure.MeasureError, match="analysis times"):
-        measure.cpu_rate("simulated_us = 3\n")
-    with pytest.raises(measure.MeasureError, match="analysis times"):
-        measure.cpu_rate("")
+        measure.simulated_us("simulated_us = many\n")
+    with pytest.raises(measure.MeasureError, match="no simulated time"):
+        measure.simulated_us("Total analysis time (seconds) = 1\n")
+    with pytest.raises(measure.MeasureError, match="no simulated time"):
+        measure.simulated_us("")
 
 
 def test_lock_point_at_zero_and_full_scale():
@@ -276,6 +315,28 @@ def test_startup_fails_while_vt_still_moves():
     assert post.startup_time(wave_in, VDD, 1e-6) == pytest.approx(2e-6 + 0.5e-6 * math.log(100) - 1e-6, abs=20e-9)
 
 
+def test_startup_slower_than_the_row_fails():
+    # the startup deck's run ends 14 us after the last rail is up
+    rails_up = post.STARTUP_RAILS_UP
+    times = [i * 10e-9 for i in range(int((rails_up + 14e-6) / 10e-9) + 1)]
+    oscillators = square(times, T, 0.0, 0.5 * T, start=rails_up + 1e-6, count=30)
+
+    def start_up(delay):
+        vt = [0.0 if t < rails_up + delay else 1.0 - math.exp(-(t - rails_up - delay) / 1.6e-6) for t in times]
+        return {"time": times, "vt": vt, "ref": oscillators, "out_a": oscillators, "out_b": oscillators}
+
+    # a start-up like slow_cold's passes with its own figure
+    settle = 1.6e-6 * math.log(100)
+    assert post.startup_time(start_up(8.2e-6 - settle), VDD, rails_up) == pytest.approx(8.2e-6, abs=0.1e-6)
+
+    # one slower than the row's 10 us fails by its figure or by the drift test
+    for slower in (10.2e-6, 10.5e-6, 11e-6, 12e-6, 13e-6, 15e-6):
+        try:
+            assert post.startup_time(start_up(slower - settle), VDD, rails_up) > 10e-6
+        except measure.MeasureError as error:
+            assert "still moves" in str(error)
+
+
 def drifting(step, a_at=0.3, count=20):
     """REF at T with A's rises moving by `step` seconds every period and B locked."""
     times = [i * 0.1e-9 for i in range(int(count * T / 0.1e-9))]
@@ -304,9 +365,8 @@ def test_lag_drift_of_a_stopped_oscillator():
 
 
 def test_deck_ties_dither_low_or_high():
-    corner = SimpleNamespace(header="header.spice", netlist="cells.spice", vdd=1.2, vdda=3.3)
-    low = core_run.deck(corner, "low")
-    high = core_run.deck(corner, "high", vin=0.04, dither=True)
+    low = core_run.deck(CORNER, "low", [core_run.Segment()])
+    high = core_run.deck(CORNER, "high", [core_run.Segment(0.04)], dither=True)
     assert "xd0 dth0 vddb 0 sg13g2_tielo" in low and "xd1 dth1 vddb 0 sg13g2_tielo" in low
     assert "xd0 dth0 vddb 0 sg13g2_tiehi" in high and "xd1 dth1 vddb 0 sg13g2_tiehi" in high
     assert "tielo" not in high
@@ -316,6 +376,47 @@ def printed(capsys):
     """The 'name = number' lines printed since the last read."""
     lines = [line for line in capsys.readouterr().out.split("\n") if " = " in line]
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+
+
+def test_pwl_holds_each_level_to_its_segment_end():
+    assert core_run.pwl([1.2, 1.08, 1.32], [1e-6, 2e-6, 3e-6], 1e-7) == "pwl(0 1.2 1e-06 1.2 1.1e-06 1.08 2e-06 1.08 2.1e-06 1.32)"
+    assert core_run.pwl([0.5], [1e-6], 1e-9) == "pwl(0 0.5)"
+
+
+def test_run_length_follows_the_corner_and_temperature():
+    assert core_run.period_bound(CORNER) == core_run.PERIOD_BOUND_US["typ"]
+    fast = SimpleNamespace(name="fast_hot", temp=125)
+    assert core_run.period_bound(fast) == core_run.PERIOD_BOUND_US["fast_hot"] < core_run.period_bound(CORNER)
+    assert core_run.period_bound(SimpleNamespace(name="other", temp=27)) == max(core_run.PERIOD_BOUND_US.values())
+    ends = core_run.segment_ends([core_run.Segment(), core_run.Segment(settle=1)], 0.5)
+    assert ends == pytest.approx([3.5e-6, 5.5e-6])
+
+
+def test_deck_steps_input_and_trim_between_segments():
+    text = core_run.deck(CORNER, "steps", [core_run.Segment(0.0, 5, 1.08, 3.6), core_run.Segment(-0.04, 6, 1.08, 3.6)], sign=1)
+    end = core_run.segment_ends([core_run.Segment()], core_run.PERIOD_BOUND_US["typ"])[0]
+    assert f"vinp inp bridgep pwl(0 0 {end:.6g} 0 {end + 1e-8:.6g} -0.02)" in text
+    assert f"vinn bridgen inn pwl(0 0 {end:.6g} 0 {end + 1e-8:.6g} -0.02)" in text
+    assert "vvdda vdda 0 3.6" in text and "vvdd vdd 0 1.08" in text and "vvddb vddb 0 1.08" in text
+    # 5 then 6 steps: bit 0 falls, bits 1 and 2 are high, driven at the run's rail; trim6 selects B
+    assert f"v0 s0 0 pwl(0 1.08 {end:.6g} 1.08 {end + 1e-9:.6g} 0)" in text
+    assert f"v1 s1 0 pwl(0 0 {end:.6g} 0 {end + 1e-9:.6g} 1.08)" in text
+    assert f"v2 s2 0 pwl(0 1.08 {end:.6g} 1.08 {end + 1e-9:.6g} 1.08)" in text
+    assert "v6 s6 0 1.08" in text
+    with pytest.raises(core_run.RunError, match="at least one segment"):
+        core_run.deck(CORNER, "none", [])
+    with pytest.raises(core_run.RunError, match="rails must stay"):
+        core_run.deck(CORNER, "rails", [core_run.Segment(), core_run.Segment(vdd=1.08)])
+
+
+def test_segments_measured_apart_and_a_slow_ref_fails():
+    segments = [core_run.Segment(settle=4), core_run.Segment(settle=4)]
+    # 40 periods of 500 ns in two segments of 7 periods of 1 us each
+    results = core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 14e-6])
+    assert [result.code for result in results] == pytest.approx([0.3 * 8192] * 2, abs=1)
+    assert all(result.locked for result in results)
+    with pytest.raises(core_run.RunError, match="segment 2: REF rose"):
+        core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 9e-6])
 
 
 def test_trim_divides_by_the_usable_range(monkeypatch, capsys):
@@ -330,8 +431,8 @@ def test_trim_divides_by_the_usable_range(monkeypatch, capsys):
 def test_offset_edge_check_fails_on_a_drifting_lag(monkeypatch, capsys):
     monkeypatch.setattr(core_run, "trim_at_27", lambda corner: (core_run.MID + 50.0, 0, 10.0, 5))
     for drift, expected in ((0.01, 1), (2.0, 0)):
-        monkeypatch.setattr(core_run, "simulate", lambda corner, name, **settings: core_run.Result(
-            core_run.MID + 1.0, True, 508.0, drift_ns=drift))
+        monkeypatch.setattr(core_run, "simulate", lambda corner, name, segments, sign=0, temp=None, dither=False: [
+            core_run.Result(core_run.MID + 1.0, True, 508.0, drift_ns=drift)])
         offset.main(None)
         assert printed(capsys)["edge_locked"] == expected
 
@@ -340,14 +441,40 @@ def test_holds_lock_reruns_a_small_drift_at_twice_the_length(monkeypatch):
     calls = []
 
     def fake(drifts):
-        def simulate(corner, name, **settings):
-            calls.append((name, settings.get("later")))
-            return core_run.Result(4096.0, True, 508.0, drift_ns=drifts[len(calls) - 1])
+        def simulate(corner, name, segments, sign=0, temp=None, dither=False):
+            calls.append((name, len(segments), segments[-1].steps))
+            return [core_run.Result(4096.0, True, 508.0, drift_ns=drifts[len(calls) - 1])] * len(segments)
         return simulate
 
     for drifts, expected, runs in (([0.01], True, 1), ([3.0], False, 1), ([0.3, 0.02], True, 2), ([0.3, 0.2], False, 2)):
         calls.clear()
         monkeypatch.setattr(core_run, "simulate", fake(drifts))
-        assert core_run.holds_lock(None, "edge", vin=-0.04, sign=0, steps=26) == expected
+        assert core_run.holds_lock(None, "edge", core_run.Segment(-0.04, 26), sign=0) == expected
         assert len(calls) == runs
-    assert calls[1] == ("edge_long", 26)
+    assert calls[1] == ("edge_long", 2, 26)
+
+
+def test_trim_at_27_rejects_a_die_beyond_the_usable_range(monkeypatch, capsys):
+    usable = core_run.USABLE_STEPS
+    for offset_steps, steps, fits in ((3.2, 3, 1), (usable + 0.4, usable, 1), (usable + 2.0, usable, 0)):
+        monkeypatch.setattr(core_run, "untrimmed_and_step", lambda corner: (core_run.MID - 10.0 * offset_steps, 10.0))
+        assert core_run.trim_at_27(None) == (core_run.MID - 10.0 * offset_steps, 1, 10.0, steps)
+        figures = printed(capsys)
+        assert (figures["trim_steps"], figures["trim_fits"]) == (steps, fits)
+
+
+def test_supply_runs_every_rail_setting(monkeypatch, capsys):
+    runs = []
+    monkeypatch.setattr(core_run, "trim_at_27", lambda corner: (core_run.MID + 30.0, 0, 10.0, 3))
+
+    def simulate(corner, name, segments, sign=0, temp=None, dither=False):
+        runs.append(segments)
+        return [core_run.Result(4096.0 + (4.0 if len(runs) == 2 else 0.0) - (1.0 if len(runs) == 4 else 0.0), True, 508.0, 0.0)]
+
+    monkeypatch.setattr(core_run, "simulate", simulate)
+    supply.main(None)
+    assert [(run[0].vdd, run[0].vdda) for run in runs] == [(1.08, 3.0), (1.08, 3.6), (1.32, 3.0), (1.32, 3.6), (1.2, 3.3)]
+    assert all(len(run) == 1 and run[0].steps == 3 for run in runs)
+    figures = printed(capsys)
+    assert figures["zero_move_codes"] == pytest.approx(5.0)
+    assert figures["zero_move_pct"] == pytest.approx(500.0 / core_run.LEAST_SPAN, abs=1e-4)

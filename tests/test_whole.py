@@ -38,7 +38,8 @@ def test_convert_deck_rerun_has_a_1ns_step(environment):
 
 
 @pytest.mark.parametrize("deck, message", [
-    ("title\n.control\ntran 1n 1u 0 2n\ntran 1n 2u 0 2n\n.endc\n", "2 lines"),
+    ("title\n.control\ntran 1n 1u 0 2n\ntran 1n 2u 0 1n\n.endc\n", "every transient"),
+    ("title\n.control\nprint v(a)\n.endc\n", "every transient"),
     ("title\n.include nowhere.inc\n", "no file nowhere.inc"),
 ])
 def test_deck_that_cannot_be_written(tmp_path, monkeypatch, environment, deck, message):
@@ -74,3 +75,9 @@ def test_second_stop_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
     with pytest.raises(core_run.RunError, match="and in its rerun"):
         core_run.run_with_rerun(corner, "convert", lambda label, step_ns: "")
+
+
+def test_startup_deck_steps_both_transients(environment):
+    lines = whole.deck("startup", CORNER, 1).split("\n")
+    transients = [line for line in lines if line.startswith("tran ")]
+    assert len(transients) == 2 and all(line.endswith(" 1n") for line in transients)
