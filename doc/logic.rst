@@ -61,12 +61,20 @@ Result flags
 and set with it. ``code`` and ``error`` never change while ``valid`` is high.
 
 ``error`` is set with the code when A or B did not rise exactly 64 times in
-the window, when ``high + low`` lies outside 6,144 to 10,240, or when either
+the window, when ``high + low`` lies outside 5,632 to 11,776, or when either
 counter passed 16,383. Each counter has its own overflow flag, which is set
 when the counter's top bit falls and stays set until the counters are next
 cleared, so a counter that wraps past 32,767 is still flagged. If one
 oscillator slipped, the code shows the side it went to: more A rises than B
 rises gives 8191, fewer gives 0.
+
+The bounds on ``high + low`` leave room for REF's period at every corner. A
+window with the dither's mean step spans 7,014 clocks at fast_hot and 10,023
+at slow_cold. The osc bench prints ``window_margin_pct``, the distance to the
+nearer bound over the window, with the bounds read from ``rtl/nyarc_ctrl.sv``
+by ``benches/osc_window.py``. Over 12 mismatch samples it lies between 16.3%
+and 19.1% at slow_cold and between 18.9% and 20.3% at fast_hot, where REF's
+period has a sigma of 0.80% and 0.56%.
 
 When REF stops while A still runs, ``en`` falls after 9 to 10 of A's periods
 without a REF rise (at least 1,024 clocks), ``error`` is set and ``valid`` is
@@ -76,20 +84,52 @@ cleared, and ``code`` keeps the last result. The logic then waits for
 Counting
 --------
 
-The clock reaches the two counters through two ``sg13g2_lgcp_1`` gates. The
-high gate is enabled by the window and ``phase``, the low gate by the window
-and the inverted ``phase``, so exactly one counter is clocked in each window
-cycle. The gates' latches sample ``phase`` and the window flag while ``clk``
-is low, which does the job of the synchronizers. A ``phase`` edge that meets
-the latch closing at ``clk``'s rise can leave the latch metastable for a
-moment. That costs at most one count per ``phase`` edge, about 128 edges in a
-window.
+The clock reaches the two counters through two ``sg13g2_slgcp_1`` gates (the
+scan variant with ``SCE`` low, which draws 3 to 6% less than
+``sg13g2_lgcp_1``). The high gate is enabled by the window and ``phase``, the
+low gate by the window and the inverted ``phase``, so exactly one counter is
+clocked in each window cycle. The gates' latches sample ``phase`` and the
+window flag while ``clk`` is low, which does the job of the synchronizers. A
+``phase`` edge that meets the latch closing at ``clk``'s rise can leave the
+latch metastable for a moment. That costs at most one count per ``phase``
+edge, about 128 edges in a window.
+
+These two gates are the only cells on ``clk``. The control gate takes its
+clock from the low gate's output, and the low gate is enabled by the control
+gate's enable as well as by the window and the inverted ``phase``. Outside the
+window the low gate therefore passes exactly the clocks that the control logic
+asks for. The first stage of the low counter holds through its scan input
+(``SCE`` high, ``SCD`` from ``Q``) while the window flag is low, so these clocks
+leave the counts as they were when the division reads them. You can check the
+hazards this adds as follows.
+
+* The window's edges are sampled twice for the low counter, by the gate's
+  latch and by the first stage's scan enable, both at ``clk``'s rise. They can
+  disagree in one cycle at each edge, which costs at most one count, as a
+  ``phase`` edge does. ``phase`` is low at both edges, because A rises just
+  after the REF rise that opens or closes the window.
+* Inside the window the control gate is enabled only by ``start`` falling or
+  by a timeout. Its clocks then reach the low counter while ``phase`` is high,
+  but both events end the conversion without a result. A ``start`` that falls
+  so close to the window's end that the conversion still finishes falls in its
+  last few clocks, where ``phase`` is low and the low gate passes them anyway.
+* The control logic's outputs reach the low gate's enable on one clock, and
+  the latch closes at ``clk``'s rise before they change. Static timing checks
+  this enable like the others (0.80 ns of setup slack at the slow corner with
+  propagated clocks).
+* The control logic gets every clock it asks for, whatever ``phase`` is,
+  because its enable also opens the low gate. Its latencies (``en`` falling
+  within three clocks of ``start``, the 32-clock division) are unchanged.
 
 The counters are 15-bit ripple down-counters. Only their first stages run at
 the clock rate, and every later stage runs at half the rate of the one before.
-Bit 14 only marks an overflow, so the counts themselves are 14 bits. The
-division reads the counters through AND gates that stay shut while they
-count, so the arithmetic is quiet during the window.
+Bit 14 only marks an overflow, so the counts themselves are 14 bits. Every
+stage of these two counters is an ``sg13g2_sdfbbp_1`` with ``Q_N`` fed back,
+which toggles for about 11% less energy than ``sg13g2_dfrbpq_1`` with an
+inverter. The division reads the counters through ``sg13g2_and2_1`` gates that
+stay shut while they count, so the arithmetic is quiet during the window. The
+gates are placed as kit cells because synthesis merged plain ANDs into the
+adder and left part of it toggling with every count.
 
 A's and B's rises are counted in their own domains by 7-bit ripple counters.
 A rises just after REF's rise, so A's counter is enabled by a copy of the
@@ -105,12 +145,14 @@ REF rise         ``ref``                       period count, window, dither
                                                LFSR, counter clear
 REF fall         ``ref`` falling               A's window
 A, B             ``out_a``, ``out_b``          rise counters
-high, low        ``clk`` through lgcp gates    15-bit ripple counters
+high, low        ``clk`` through slgcp gates   15-bit ripple counters
 counter top bit  bit 14 falling                overflow flags
 A falling        ``out_a`` falling             REF synchronizer, timeout
                                                counter and flag
-control          ``clk`` through an lgcp gate  start, window end, timeout,
-                                               division, result
+control          low gate's output through an  start, window end, timeout,
+                 slgcp gate                    division steps, result
+division         control clock through an      remainder, quotient,
+                 slgcp gate on load steps      ``total_held``
 ================ ============================= ============================
 
 Note that the ripple stages and the gated clocks are clocked by cell outputs,
@@ -172,7 +214,9 @@ At the window's end ``reading`` opens the counters' read gates. The division
 then advances on every second control clock only. Its first step stores
 ``high`` as the starting remainder and ``high + low`` in ``total_held``, and
 the next 14 steps each subtract ``total_held`` from the remainder and shift in
-one quotient bit. The last step writes ``code`` and ``error``. Every path from
+one quotient bit. The last step writes ``code`` and ``error``. The remainder,
+the quotient and ``total_held`` get their clock through a gate that passes
+only these 16 load steps. Every path from
 ``reading``, the counters, ``total_held``, the remainder and the quotient into
 ``total_held``, the remainder, the quotient, ``code`` and ``error`` therefore
 has two clocks. ``design/logic_timing.sdc`` declares them as multicycle paths
@@ -188,13 +232,24 @@ You can check the timing on the synthesized netlist at the slow corner
 ==================================== ========= ===========
 Paths                                Arrival   Setup slack
 ==================================== ========= ===========
-Division, two clocks (7.81 ns)       4.50 ns   3.11 ns
-Every other path on ``clk``          2.80 ns   0.88 ns
+Division, two clocks (7.81 ns)       4.74 ns   2.88 ns
+Every other path on ``clk``          2.50 ns   1.18 ns
 ==================================== ========= ===========
 
 The worst hold slack on ``clk`` is 0.28 ns. Synthesis maps for delay against
 the 3.906 ns clock so that abc buffers the wide fanouts of the division's
 enables.
+
+These figures take the clocks as ideal, as is usual before clock tree
+synthesis. With ``set_propagated_clock`` added, the gates' delays show up as
+skew. The control clock now comes through two gates and the division clock
+through three, and the paths from the control registers into the division
+registers then miss hold by up to 0.30 ns (0.27 ns with the control gate
+directly on ``clk``). The division registers capture at the same edge that
+changes ``step``, so the clock tree or hold buffers must make up this skew
+before layout is signed off. The paths from the stopped counters into the
+division show up to 1.07 ns of hold violation in the same run, and these are
+false, because the counters do not change while the division reads them.
 
 Verification
 ------------
@@ -202,7 +257,8 @@ Verification
 ``tests/test_logic.py`` runs ``tests/logic/tb_nyarc_ctrl.sv`` in Icarus and
 tests the power parser. The testbench checks the outputs after reset, the
 code against the counted ratio and the ideal ratio at six REF periods and
-ratios, the dither balance, a slip of A and of B, a total out of range, a high
+ratios, the dither balance, a slip of A and of B, a total just inside and just
+outside each bound (5,624, 5,640, 11,768 and 11,784 clocks), a high
 counter that wraps (REF at 640 clocks a period with ``phase`` high 85% of
 it), REF stopping in the window with A running on, REF never starting,
 ``start`` falling in the window, REF and A both stopping (ended by ``start``
@@ -211,9 +267,12 @@ LFSR states apart. You can run it with::
 
     python3 -m pytest -q tests/test_logic.py
 
+The same file tests ``benches/osc_window.py`` on a known log and on RTL whose
+bounds are garbled or missing.
+
 The full testbench has not been run on the synthesized netlist, and the
 OpenROAD flow has not been run on this design. Static timing covers only the
-paths that ``clk`` reaches through the lgcp gates (the control domain and the
+paths that ``clk`` reaches through the slgcp gates (the control domain and the
 first stages of the counters). The ripple stages and A's domain have no
 generated clocks yet. The power run below simulates one
 conversion on the synthesized netlist.
@@ -221,28 +280,57 @@ conversion on the synthesized netlist.
 Power
 -----
 
-The supply current averaged over one conversion is 53.3 uA at typical
-(1.2 V, 25 C), against a target of 40 uA. The first cut of the logic drew
-199 uA, and the version with a clock-rate prescaler for the REF timeout drew
-79.9 uA, 17.8 uA of it in the prescaler and its gate.
+The supply current averaged over one conversion is 56.7 uA at typical
+(1.2 V, 25 C) with REF at 130.45 clocks a period, the mean of the conversions
+at typical. That is 50.3 uA in the cells and 6.4 uA to charge the ``clk`` net.
+Beside the transistors' 70.1 uA it leaves ``supply_current`` at about
+126.8 uA, over its 125 uA limit, so the logic must come down to about 50 uA
+(38 uA would keep the row 10% under its limit).
 
-The high and low counters with their gates take about 38.8 uA of what is
-left. Each counted clock costs about 0.2 pJ in a ripple counter built from the
-kit's ``sg13g2_dfrbpq_1``, half of it in the first stage, and a window counts
-about 8,200 clocks. The 40 uA target therefore needs fewer counted clocks.
+The figure includes a wire-load estimate. The kit's Liberty has wire-load
+tables with a selection by cell area (``4_metls_routing``), and the netlist's
+15,519 um2 selects the ``5k`` table (0.3 fF/um, 13.4 um of wire for a fanout of
+1 and 80.6 um for 5). This is the kit's own estimate for a block of this size,
+and it stands until the extracted parasitics of a routed netlist replace it.
+OpenSTA charges a net's switching to the cell that drives it, and ``clk`` is
+driven from outside the block, so ``design/logic_power.py`` adds C V\ :sup:`2`
+f for ``clk``. Its 20.7 fF (11.6 fF of pins on two slgcp gates and 9.1 fF of
+wire) cost 6.36 uA, about 0.31 uA a fF. The other inputs switch at REF's rate
+and add less than 0.05 uA. Without the wire load the same netlist gives
+48.4 uA.
+
+====================================== =========
+Part                                   Current
+====================================== =========
+high and low counters                  29.8 uA
+two slgcp gates on ``clk``             11.4 uA
+``clk`` net                            6.4 uA
+REF domain                             2.4 uA
+control and division registers         2.1 uA
+control and division gates             1.5 uA
+rise counters, timeout, overflow flags 1.4 uA
+other gates                            1.7 uA
+====================================== =========
+
+Each counted clock costs about 0.2 pJ in a ripple counter, half of it in the
+first stage, and a window counts about 8,350 clocks. The low counter's first
+stage costs 1.6 uA more than the high one's, which is the price of its hold.
+The two gates and the ``clk`` net cost about 0.08 pJ in every one of a
+conversion's 12,486 clock cycles, window or not. These parts alone come to
+47.6 uA, so about 50 uA needs fewer counted clocks, which changes the code.
 Counting the total over 16 of the 64 periods and scaling it by 4 would save
-about a quarter of the counting current, and a first stage clocked on both
-edges of a half-rate clock would save most of the first stage's share.
-Neither has been built. ``doc/failures/logic-clock-power.rst`` records the
-shortfall.
+about a quarter of the counting current, but no such netlist has been built.
+``doc/failures/logic-clock-power.rst`` records the attempts.
 
 You can reproduce the figure with::
 
     make power
 
 which synthesizes the netlist (``make synth``), simulates one conversion with
-the kit's cell models in Icarus, and has OpenSTA report the power of the VCD.
-``build/logic/power.txt`` holds the line ``logic_current_ua``.
+the kit's cell models in Icarus, and has OpenSTA report the power of the VCD
+with the wire-load model. ``build/logic/power.txt`` holds ``cells_ua``,
+``clock_net_ua`` and their sum ``logic_current_ua``, which the current bench
+adds to the transistors' current.
 
 Cosimulation
 ------------

@@ -21,8 +21,11 @@ module nyarc_ctrl (
   localparam int WINDOW_PERIODS = 64;
   localparam int LAST_PERIOD    = WAIT_PERIODS + WINDOW_PERIODS - 1;
   localparam int CLEAR_FIRST    = 3;
-  localparam int TOTAL_MIN      = 6144;
-  localparam int TOTAL_MAX      = 10240;
+  // REF's window spans about 7,014 clocks at fast_hot and 10,023 at slow_cold.
+  // The bounds stay 16% and 13% away from those with REF's period 4% off,
+  // five times its sigma from mismatch.
+  localparam int TOTAL_MIN      = 5632;
+  localparam int TOTAL_MAX      = 11776;
   localparam int COUNT_BITS     = 15;
   localparam int TIMER_BITS     = 3;
   localparam int TIMEOUT_PERIODS = 7;
@@ -119,17 +122,22 @@ module nyarc_ctrl (
   logic high_clk, low_clk;
   logic [COUNT_BITS-1:0] high_down, low_down;
 
+  wire control_enable;
+
   // Let the gates' latches synchronize phase. Only one counter is clocked in
   // any cycle, and a phase edge that meets clk's rise costs at most one count.
-  nyarc_clock_gate gate_high (.clk(clk), .enable(window & phase),  .gclk(high_clk));
-  nyarc_clock_gate gate_low  (.clk(clk), .enable(window & ~phase), .gclk(low_clk));
+  // The control gate hangs below the low gate, so clk drives two pins. The low
+  // gate also opens for the control logic, and its first stage holds outside
+  // the window so that the counts stay put until the division has read them.
+  nyarc_clock_gate gate_high (.clk(clk), .enable(window & phase), .gclk(high_clk));
+  nyarc_clock_gate gate_low  (.clk(clk), .enable((window & ~phase) | control_enable), .gclk(low_clk));
 
-  nyarc_ripple_counter #(.WIDTH(COUNT_BITS)) count_high (
+  nyarc_ripple_counter #(.WIDTH(COUNT_BITS), .TOGGLE_FIRST(1)) count_high (
     .clk(high_clk), .enable(1'b1), .clear(clear_counts), .count(high_down)
   );
 
-  nyarc_ripple_counter #(.WIDTH(COUNT_BITS)) count_low (
-    .clk(low_clk), .enable(1'b1), .clear(clear_counts), .count(low_down)
+  nyarc_ripple_counter #(.WIDTH(COUNT_BITS), .TOGGLE_FIRST(1), .HOLD_FIRST(1)) count_low (
+    .clk(low_clk), .enable(window), .clear(clear_counts), .count(low_down)
   );
 
   // Flag a count past 16,384 until the next clear. The top bit of a
@@ -186,17 +194,23 @@ module nyarc_ctrl (
 
   wire done_event = done_sync[1] != done_seen;
 
-  nyarc_clock_gate gate_control (
-    .clk(clk),
-    .enable((start & !running & !halted) | (halted & !start) | (running & !start) |
-            (done_toggle != done_seen) | dividing | timed_out | (timeout_sync != 2'b00)),
-    .gclk(control_clk)
-  );
+  // Control events inside the window (start falling, a timeout) also clock
+  // the low counter while phase is high. Both end the conversion without a
+  // result, and phase is low at the window's end, where A has not yet risen.
+  assign control_enable = (start & !running & !halted) | (halted & !start) | (running & !start) |
+                          (done_toggle != done_seen) | dividing | timed_out | (timeout_sync != 2'b00);
+
+  nyarc_clock_gate gate_control (.clk(low_clk), .enable(control_enable), .gclk(control_clk));
 
   // Read the counters through gates that stay shut while they count, so the
   // arithmetic below does not toggle at the counting rate.
-  wire [COUNT_BITS-1:0] high  = -(high_down & {COUNT_BITS{reading}});
-  wire [COUNT_BITS-1:0] low   = -(low_down & {COUNT_BITS{reading}});
+  wire [COUNT_BITS-1:0] high_read, low_read;
+
+  nyarc_read_gate #(.WIDTH(COUNT_BITS)) read_high (.value(high_down), .open(reading), .gated(high_read));
+  nyarc_read_gate #(.WIDTH(COUNT_BITS)) read_low  (.value(low_down),  .open(reading), .gated(low_read));
+
+  wire [COUNT_BITS-1:0] high  = -high_read;
+  wire [COUNT_BITS-1:0] low   = -low_read;
   wire [15:0]           total = {1'b0, high} + {1'b0, low};
 
   wire [6:0] rises_a = -down_a;
@@ -211,6 +225,26 @@ module nyarc_ctrl (
 
   assign dividing = step != 5'd0;
 
+  // Clock the division's registers only on the steps that load them
+  logic division_clk;
+  wire  division_step = dividing && advance && !(timeout_sync[1] && running) && !(done_event && hold);
+
+  nyarc_clock_gate gate_division (.clk(control_clk), .enable(division_step), .gclk(division_clk));
+
+  always_ff @(posedge division_clk or negedge rst_n)
+    if (!rst_n) begin
+      total_held <= '0;
+      remainder  <= '0;
+      quotient   <= '0;
+    end else if (step == 5'd1) begin
+      remainder  <= {3'b0, high};
+      total_held <= total;
+      quotient   <= '0;
+    end else if (step != 5'd16) begin
+      remainder <= {fits ? trial[16:0] : remainder[16:0], 1'b0};
+      quotient  <= {quotient[12:0], fits};
+    end
+
   always_ff @(posedge control_clk or negedge rst_n)
     if (!rst_n) begin
       start_sync   <= '0;
@@ -223,9 +257,6 @@ module nyarc_ctrl (
       reading      <= 1'b0;
       advance      <= 1'b0;
       step         <= '0;
-      total_held   <= '0;
-      remainder    <= '0;
-      quotient     <= '0;
       code         <= '0;
       valid        <= 1'b0;
       error        <= 1'b0;
@@ -259,12 +290,7 @@ module nyarc_ctrl (
         // these paths multicycle.
         if (advance)
           case (step)
-            5'd1: begin
-              remainder  <= {3'b0, high};
-              total_held <= total;
-              quotient   <= '0;
-              step       <= 5'd2;
-            end
+            5'd1: step <= 5'd2;
             5'd16: begin
               // a slipped oscillator forces the code to the side it slipped to
               if (rises_good || rises_a == rises_b)
@@ -277,11 +303,7 @@ module nyarc_ctrl (
               reading <= 1'b0;
               hold    <= running && start_sync[1];
             end
-            default: begin
-              remainder <= {fits ? trial[16:0] : remainder[16:0], 1'b0};
-              quotient  <= {quotient[12:0], fits};
-              step      <= step + 5'd1;
-            end
+            default: step <= step + 5'd1;
           endcase
       end else if (!running && !halted && start_sync[1]) begin
         running <= 1'b1;
@@ -302,14 +324,16 @@ module nyarc_ctrl (
 endmodule
 
 
-// Latch-based clock gate, mapped to the kit's sg13g2_lgcp_1 in synthesis
+// Latch-based clock gate, mapped to the kit's sg13g2_slgcp_1 in synthesis
 module nyarc_clock_gate (
   input  logic clk,
   input  logic enable,
   output logic gclk
 );
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+  // Use the scan variant with SCE low, which draws 3 to 6% less than
+  // sg13g2_lgcp_1 in every clock cycle.
+  sg13g2_slgcp_1 cell (.CLK(clk), .GATE(enable), .SCE(1'b0), .GCLK(gclk));
 `else
   logic enable_latched;
 
@@ -324,29 +348,76 @@ endmodule
 // Ripple down-counter: each stage toggles on the rise of the stage below,
 // so only the first stage runs at the counted rate
 module nyarc_ripple_counter #(
-  parameter int WIDTH = 16
+  parameter int WIDTH        = 16,
+  // set where enable is tied high, so the first stage is a toggle cell too
+  parameter bit TOGGLE_FIRST = 0,
+  // with TOGGLE_FIRST, let the first stage hold while enable is low
+  parameter bit HOLD_FIRST   = 0
 ) (
   input  logic             clk,
   input  logic             enable,
   input  logic             clear,
-  output logic [WIDTH-1:0] count
+  output wire  [WIDTH-1:0] count
 );
-  always_ff @(posedge clk or posedge clear)
-    if (clear) count[0] <= 1'b0;
-    else       count[0] <= count[0] ^ enable;
+  if (TOGGLE_FIRST) begin : first
+    nyarc_toggle #(.HOLD(HOLD_FIRST)) bit_flop (.clk(clk), .clear(clear), .hold(~enable), .q(count[0]));
+  end else begin : first
+    logic q;
+
+    always_ff @(posedge clk or posedge clear)
+      if (clear) q <= 1'b0;
+      else       q <= q ^ enable;
+
+    assign count[0] = q;
+  end
 
   for (genvar i = 1; i < WIDTH; i++) begin : stage
-    nyarc_toggle bit_flop (.clk(count[i-1]), .clear(clear), .q(count[i]));
+    nyarc_toggle bit_flop (.clk(count[i-1]), .clear(clear), .hold(1'b0), .q(count[i]));
   end
 endmodule
 
 
-module nyarc_toggle (
+module nyarc_toggle #(
+  parameter bit HOLD = 0
+) (
   input  logic clk,
   input  logic clear,
+  input  logic hold,
   output logic q
 );
+`ifdef SYNTHESIS
+  // Use sg13g2_sdfbbp_1 with Q_N fed back. It toggles for about 11% less
+  // energy than sg13g2_dfrbpq_1 with an inverter, the counters' largest cost.
+  // Hold through the scan input, which loads Q back. It is wired only where
+  // HOLD is set, because the extra load on Q costs about 1.9 uW in a first stage.
+  logic q_n;
+
+  sg13g2_sdfbbp_1 cell (
+    .CLK(clk), .D(q_n), .Q(q), .Q_N(q_n), .RESET_B(~clear), .SET_B(1'b1),
+    .SCD(HOLD ? q : 1'b0), .SCE(HOLD ? hold : 1'b0)
+  );
+`else
   always_ff @(posedge clk or posedge clear)
-    if (clear) q <= 1'b0;
-    else       q <= ~q;
+    if (clear)      q <= 1'b0;
+    else if (!hold) q <= ~q;
+`endif
+endmodule
+
+
+// Read gates as kit cells. Written as plain ANDs, synthesis merged them into
+// the adder and left parts of it toggling with every count.
+module nyarc_read_gate #(
+  parameter int WIDTH = 15
+) (
+  input  logic [WIDTH-1:0] value,
+  input  logic             open,
+  output logic [WIDTH-1:0] gated
+);
+  for (genvar i = 0; i < WIDTH; i++) begin : bit_gate
+`ifdef SYNTHESIS
+    sg13g2_and2_1 cell (.A(value[i]), .B(open), .X(gated[i]));
+`else
+    assign gated[i] = value[i] & open;
+`endif
+  end
 endmodule

@@ -242,6 +242,26 @@ module tb_nyarc_ctrl;
     check(!en && !busy, "en and busy low after the conversion");
   endtask
 
+  // The dither adds 0.375 clock a period on average, so a window counts about
+  // 64 (period + 0.375) clocks.
+  task automatic bound_case(real period, bit in_range);
+    int result;
+    bit result_error;
+    int total;
+    string side;
+    side = in_range ? "inside" : "outside";
+    configure(period, 0.5);
+    $display("total %s the bounds (%.2f clocks a period)", side, period);
+    convert(result, result_error);
+    total = reference_high + reference_low;
+    check(in_range == (total >= dut.TOTAL_MIN && total <= dut.TOTAL_MAX),
+          $sformatf("window of %0d clocks against %0d to %0d", total, dut.TOTAL_MIN, dut.TOTAL_MAX));
+    check(result_error == !in_range, $sformatf("error %0d with code %0d", result_error, result));
+    if (in_range)
+      check(result >= 4096 - SAMPLING_CODES && result <= 4096 + SAMPLING_CODES,
+            $sformatf("code %0d against the ideal 4096 within %0d codes", result, SAMPLING_CODES));
+  endtask
+
   initial begin
     int result;
     bit result_error;
@@ -279,11 +299,11 @@ module tb_nyarc_ctrl;
     check(result_error, "error set");
     check(result == 0, $sformatf("code %0d against 0", result));
 
-    // total below range
-    configure(90.0, 0.5);
-    $display("total out of range (90 clocks a period)");
-    convert(result, result_error);
-    check(result_error, $sformatf("error set with code %0d", result));
+    // totals just inside and just outside each bound
+    bound_case(87.5, 0);
+    bound_case(87.75, 1);
+    bound_case(183.5, 1);
+    bound_case(183.75, 0);
 
     // high counter wraps past 32,767 while the total looks in range
     configure(640.0, 0.85);

@@ -4,7 +4,8 @@
 module tb_power;
 
   localparam real CLOCK_NS  = 3.90625;
-  localparam real PERIOD_NS = 128.4 * CLOCK_NS;
+  // REF's mean period in the conversions at typical
+  localparam real PERIOD_NS = 130.45 * CLOCK_NS;
 
   logic clk = 0, rst_n = 1, start = 0;
   logic ref_out = 0, phase = 0, out_a = 0, out_b = 0;
