@@ -23,14 +23,17 @@ xpair1 vss vt tail vdda sg13_hv_pmos w=30u l=1u ng=6
 xsink out vbn vss vss sg13_lv_nmos w=3u l=20u ng=3
 
 * excess path and gain
-; the well on out lowers the follower's threshold, which keeps amp inside its gain region
-xfol vss amp out out sg13_lv_pmos w=1u l=0.13u
+; The well on out lowers the follower's threshold. The follower is narrow and long, so it needs
+; more gate drive for the excess current and out rests near 0.65 V. The gain inverter's PMOS,
+; which sets this stage's class-A current, then draws about 0.55 uA in place of 1.6 uA.
+xfol vss amp out out sg13_lv_pmos w=0.15u l=0.5u
 xampn amp out vss vss sg13_lv_nmos w=0.15u l=0.5u
 xampp amp out vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 
 * output inverter
 xinvn outb amp vss vss sg13_lv_nmos w=0.6u l=0.13u
-xinvp outb amp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+; least width, for a lower threshold and less load on amp
+xinvp outb amp vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * wire loads
 xwtail tail vss cparasitic c=2f
@@ -64,8 +67,10 @@ xsetn0 set s1b sn vss sg13_lv_nmos w=0.5u l=0.13u
 xsetn1 sn reset vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsetp0 set s1b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xsetp1 set reset vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xresn0 reset s2b rn1 vss sg13_lv_nmos w=0.5u l=0.13u
-xresn1 rn1 set rn2 vss sg13_lv_nmos w=0.5u l=0.13u
+; set drives the device at reset, so rn1 sits at 0 V through s2b's and en's devices while C1
+; charges instead of floating near 0.7 V (doc/failures/osc-latch-stack-node.rst)
+xresn0 reset set rn1 vss sg13_lv_nmos w=0.5u l=0.13u
+xresn1 rn1 s2b rn2 vss sg13_lv_nmos w=0.5u l=0.13u
 xresn2 rn2 en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xresp0 reset s2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xresp1 reset set vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -10,7 +10,8 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNALS = ["ref", "phase", "out_a", "out_b"]
-STARTUP_RAILS_UP = 23e-6
+# the last rail is up 9 us into the startup deck
+STARTUP_RAILS_UP = 9e-6
 
 
 def printed(folder, name):
@@ -90,9 +91,9 @@ def startup_time(wave, vdd, rails_up):
     return max(settled, running) - rails_up
 
 
-# lv devices that face the vdda side: capacitors and charge nodes, comparator sinks, the one-shot's diodes
+# lv devices that face the vdda side: capacitors and charge nodes, comparator sinks, the one-shot's diodes, sink bias diodes
 LV_NODES = ["c1r", "c2r", "inja", "c2a", "injb", "c2b", "cua", "ir", "ia", "ib",
-            "ref1", "ref2", "a1", "a2", "b1", "b2", "oneshot0", "oneshot1"]
+            "ref1", "ref2", "a1", "a2", "b1", "b2", "oneshot0", "oneshot1", "vbn_ref", "vbn_a", "vbn_b"]
 STARTUP_SIGNALS = ["vt", "ref", "out_a", "out_b", "en", "vr"] + LV_NODES[:10] + ["ip"] + LV_NODES[10:]
 
 
@@ -134,10 +135,7 @@ def convert(folder, vdd):
     print(f"count_residue = {abs(code - exact):.3f}")
 
 
-I_P = 7.2e-6
-T_R_OVER_T_L = 0.98
 WINDOW_OVER_T_L = 64
-T_L = 514e-9
 
 
 def window_noise(frequencies, density, window):
@@ -153,8 +151,23 @@ def window_noise(frequencies, density, window):
     return math.sqrt(total)
 
 
+def corner_timing(folder):
+    """REF's period, I_P over the lag window and T_R/T_L, as the noise deck's transient printed them."""
+    period = printed(folder, "ref_period_ns") * 1e-9
+    pulse = printed(folder, "ip_lag_ua") * 1e-6
+    share = printed(folder, "ramp_share")
+    if not 300e-9 < period < 800e-9:
+        raise measure.MeasureError(f"REF's period of {period * 1e9:.1f} ns is not an oscillation of REF")
+    if not 1e-6 < pulse < 20e-6:
+        raise measure.MeasureError(f"I_P of {pulse * 1e6:.3f} uA is not a pulse of the one-shot")
+    if not 0.8 < share <= 1.0:
+        raise measure.MeasureError(f"T_R/T_L of {share:.4f} is not a ramp of REF")
+    return period, pulse, share
+
+
 def noise(folder, vdd):
     """Code noise from the noise of I_A - I_B averaged over the 64-period window."""
+    period, pulse, share = corner_timing(folder)
     path = folder / "noise.txt"
     if not path.exists():
         raise measure.MeasureError(f"{path}: no noise spectrum")
@@ -168,24 +181,16 @@ def noise(folder, vdd):
             density.append(float(words[1]))
         except (IndexError, ValueError):
             raise measure.MeasureError(f"{path}:{number + 1}: not a frequency and a density") from None
-    current = window_noise(frequencies, density, WINDOW_OVER_T_L * T_L)
-    lsb = measure.FULL * T_R_OVER_T_L / I_P * current
+    current = window_noise(frequencies, density, WINDOW_OVER_T_L * period)
+    lsb = measure.FULL * share / pulse * current
+    print(f"code noise with this corner's T_L {period * 1e9:.2f} ns, I_P {pulse * 1e6:.3f} uA, T_R/T_L {share:.4f}")
     at = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - 1e5))
     print(f"density_100k_pa = {density[at] * 1e12:.4f}")
     print(f"window_current_pa = {current * 1e12:.4f}")
     print(f"code_rms_lsb = {lsb:.4f}")
 
 
-def cpu(folder):
-    """CPU seconds a simulated microsecond of a whole-circuit deck, from its log."""
-    log = folder / "run.log"
-    if not log.exists():
-        raise measure.MeasureError(f"{log}: no log")
-    print(f"cpu_s_per_us = {measure.cpu_rate(log.read_text(errors='replace')):.2f}")
-
-
 BENCHES = {"convert": convert, "noise": noise, "startup": startup, "current": current, "acquire": acquire}
-WHOLE_CIRCUIT = {"convert", "startup", "current", "acquire"}
 
 
 def main(arguments):
@@ -196,8 +201,6 @@ def main(arguments):
     if vdd is None:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
     BENCHES[arguments[0]](folder, vdd)
-    if arguments[0] in WHOLE_CIRCUIT:
-        cpu(folder)
 
 
 if __name__ == "__main__":

@@ -4,11 +4,11 @@ NYARC start-up from both supply orders
 .include ../analog/nyarc.spice
 .include logic.inc
 .param vin=0 tsign=0 tsteps=0
-.param tfirst=1u tsecond=21u
+.param tfirst=1u tsecond=7u
 .param tda=tfirst tdd=tsecond
 .param tlast={max(tda, tdd) + 2u}
 
-* rails ramp from zero in 2 us, one 20 us after the other
+* rails ramp from zero in 2 us, one 6 us after the other
 vvdda vdda 0 pwl(0 0 {tda} 0 {tda + 2u} {vdda})
 vvdd vdd 0 pwl(0 0 {tdd} 0 {tdd + 2u} {vdd})
 
@@ -27,26 +27,27 @@ rstart starts start 1k
 xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
-* The run ends 14 us after the last rail is up, so a start-up slower than that fails the bench. At
-* slow_cold vt settles with a time constant of about 1.6 us, and 11 us left it too close to the end
-* for the drift test.
+* The second rail starts 6 us after the first. On the first rail alone every peak came within 2.2 us
+* of its ramp's start, and the last plateau (vbn at slow_cold) within 3.9 us, so 2 us are left.
+* The run ends 14 us after the last rail is up. vt settles last with vdd first at slow_cold (8.2 us),
+* and the drift test passed from 12.5 us there, so the tail keeps 1.5 us. A start-up slower than the
+* row's 10 us then fails by its figure, or by the drift test once it is slower than the run.
 .control
 save v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr)
 + v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua)
 + v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip)
 + v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out)
 + v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1)
-tran 0.1n 37u 0 2n
++ v(xdut.xcore.xref.vbn) v(xdut.xcore.xa.vbn) v(xdut.xcore.xb.vbn)
+tran 0.1n 23u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-rusage time
-wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr) v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua) v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip) v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out) v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1)
-alterparam tda=21u
+wrdata startup_vdda_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr) v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua) v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip) v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out) v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1) v(xdut.xcore.xref.vbn) v(xdut.xcore.xa.vbn) v(xdut.xcore.xb.vbn)
+alterparam tda=7u
 alterparam tdd=1u
 reset
-tran 0.1n 37u 0 2n
+tran 0.1n 23u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-rusage time
-wrdata startup_vdd_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr) v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua) v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip) v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out) v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1)
+wrdata startup_vdd_first.txt v(xdut.vt) v(ref) v(out_a) v(out_b) v(en) v(xdut.xbias.vr) v(xdut.xcore.c1r) v(xdut.xcore.c2r) v(xdut.inja) v(xdut.xcore.c2a) v(xdut.injb) v(xdut.xcore.c2b) v(xdut.cua) v(xdut.ir) v(xdut.ia) v(xdut.ib) v(xdut.xos.ip) v(xdut.xcore.xref.xcmp1.out) v(xdut.xcore.xref.xcmp2.out) v(xdut.xcore.xa.xcmp1.out) v(xdut.xcore.xa.xcmp2.out) v(xdut.xcore.xb.xcmp1.out) v(xdut.xcore.xb.xcmp2.out) v(xdut.xos.xcmp.d0) v(xdut.xos.xcmp.d1) v(xdut.xcore.xref.vbn) v(xdut.xcore.xa.vbn) v(xdut.xcore.xb.vbn)
 .endc

@@ -47,12 +47,12 @@ def comparator():
         print(f"xpair{index} w={width * 1e6:g}u l={PAIR_LENGTH * 1e6:g}u ng={fingers}")
     print(f"xsink w={sink_fingers}u l={SINK_LENGTH * 1e6:g}u ng={sink_fingers}")
 
-    # follower, gain inverter kept weak for its crowbar current, output inverter
-    print("xfol w=1u l=0.13u")
+    # follower narrow and long, so out rests high and the gain inverter's class-A current stays low
+    print("xfol w=0.15u l=0.5u")
     print("xampn w=0.15u l=0.5u")
     print("xampp w=0.15u l=0.5u")
     print("xinvn w=0.6u l=0.13u")
-    print("xinvp w=0.3u l=0.13u")
+    print("xinvp w=0.15u l=0.13u")
 
 
 def sink_bias():

@@ -47,18 +47,27 @@ is above about 0.8 V (fast_hot) to 1.2 V (slow_cold). The start-up pulls
 against two long NMOS in series, one gated by ``vdd`` and one by a sense node
 that sits two PMOS diodes under ``vdda``.
 
-========================== ======== ========= ========
-Trip of ``vddok`` (rising) typ      slow_cold fast_hot
-========================== ======== ========= ========
-``vdda``, with ``vdd`` up  2.52 V   2.76 V    2.14 V
-``vdd``, with ``vdda`` up  0.90 V   0.98 V    0.80 V
-========================== ======== ========= ========
+============================== ======== ========= ======== ==============
+Trip of ``vddok``              typ      slow_cold fast_hot Limit
+============================== ======== ========= ======== ==============
+``vdda`` rising, ``vdd`` up    2.53 V   2.77 V    2.15 V   2.0 to 2.9 V
+``vdd`` rising, ``vdda`` up    0.90 V   0.98 V    0.80 V   0.7 to 1.0 V
+``vdd`` falling, ``vdda`` up   0.86 V   0.95 V    0.75 V   0.7 to 1.0 V
+``vdd`` where C1 is let go     0.53 V   0.58 V    0.49 V
+============================== ======== ========= ======== ==============
 
-``vddok`` falls again at ``vdd`` = 0.86, 0.95 and 0.75 V. The figures come from
-a slow ramp of the bias alone (``benches/biastrip.sp``). Note that the detector
-is defined only while the bias carries current. Before the start-up has run,
-``dd_u`` has no driver and ``vddok`` can follow ``vdda``, but no unit current
-flows then.
+The figures come from a slow ramp of the bias alone (``benches/biastrip.sp``,
+``signoff sim signoff/nyarc.toml biastrip --corner C``). ``vddok`` must be high
+over the whole ``vdd`` range of 1.08 to 1.32 V, so both ``vdd`` trips are held
+to at most 1.0 V, 80 mV under the range. It must also be low before the lv side
+stops holding its capacitors against the charge currents. The last row is the
+``vdd`` at which an oscillator's C1 reset switch (lv NMOS w=1u l=0.5u, gate on
+``vdd``) lets C1 rise to 0.1 V while it sinks I_R + I_P = 11.2 uA, so both
+``vdd`` trips are held to at least 0.7 V, at least 0.12 V above it.
+
+Note that the detector is defined only while the bias carries current. Before
+the start-up has run, ``dd_u`` has no driver and ``vddok`` can follow ``vdda``,
+but no unit current flows then.
 
 With ``vdda`` ramped from 0 to its value in 2 us, ``vdd`` up and ``en`` low, the
 whole analog top loading the lines and one extra unit reading the current
@@ -296,3 +305,89 @@ Levels above
 trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b``.
 The logic ``nyarc_ctrl`` (rtl/nyarc_ctrl.sv) drives ``en`` and ``dither[1:0]``
 and reads ``ref``, ``phase``, ``out_a`` and ``out_b``.
+
+Start-up
+--------
+
+The startup bench (``benches/startup.sp``, ``signoff sim signoff/nyarc.toml
+startup --corner C``) runs the analog top with the logic twice. In one run
+``vdda`` ramps from 0 in 2 us and ``vdd`` follows 6 us later, in the other the
+order is reversed. The logic releases reset 0.5 us after the last rail and
+starts a conversion. ``settle_us`` is the later of both orders' times from the
+last rail's arrival until ``vt`` stays within 1% of its final value and REF, A
+and B have each risen three times.
+
+The bench also prints the highest voltage on the lv nodes that face the
+``vdda`` side and on the I_P bank node ``ip``. The lv nodes are the timing
+capacitors (``c1r``, ``c2r``, ``inja``, ``c2a``, ``injb``, ``c2b``, ``cua``),
+the charge nodes ``ir``, ``ia`` and ``ib``, the six oscillator comparators' sink
+nodes, the one-shot comparator's two diodes and the three oscillators'
+sink-bias diodes (``vbn``). Each of them is fed by an sg13_hv current source or
+pair from ``vdda`` and is rated 1.32 V.
+
+================================= ========= ========= ========= ==========
+Startup bench                     typ       slow_cold fast_hot  Limit
+================================= ========= ========= ========= ==========
+Settled, ``vdda`` first           2.20 us   2.48 us   1.98 us
+Settled, ``vdd`` first            5.65 us   8.21 us   5.17 us   10 us
+Highest lv node, ``vdda`` first   1.111 V   1.122 V   1.120 V   1.32 V
+Highest lv node, ``vdd`` first    1.110 V   1.121 V   1.310 V   1.32 V
+``ip``, ``vdda`` first            1.589 V   1.617 V   1.556 V   1.8 V
+``ip``, ``vdd`` first             1.617 V   1.616 V   1.630 V   1.8 V
+Unit current, peak over final     1.96      1.00      1.68
+================================= ========= ========= ========= ==========
+
+The unit current's row is the higher of both orders. The highest lv node is the
+charge node ``ia`` or ``ib`` at the top of its ramp. At fast_hot with ``vdd``
+first, ``vt`` overshoots to 1.20 V just after the ``vdda`` ramp, and ``ia``
+follows it to 1.310 V, 10 mV under the rating, 1.3 us after ``vdda`` is up.
+
+While only one rail is up, every node reaches its peak within 2.2 us of the
+start of that rail's ramp and its plateau within 3.9 us, both on the earlier
+deck with a 20 us gap and on this one, so the second rail follows after 6 us.
+The run ends 14 us after the last rail is up, because ``vt`` settles last, with
+``vdd`` first at slow_cold, and on the earlier deck's run the drift check on
+``vt`` passed there from 12.5 us. A start-up slower than the 10 us row then
+fails by its figure or, once it is slower than the run, by the drift check. The
+shorter gap takes 14 to 16% of the time points off each run but only 5 to 7% of
+the CPU (552, 532 and 614 s at typ, slow_cold and fast_hot against 580, 562 and
+659 s on the earlier deck), since the gap is idle. The tail, with all three
+oscillators and the one-shot running, costs nearly all of it.
+
+``ip`` sits where the switch that carries the bank holds it, 1.56 to 1.63 V in
+every start-up above. A bank without a path would ride toward ``vdda``, so
+``ip`` is held to at most 1.8 V. Note that this row does not see a diversion
+that fails while ``vdd`` is absent. With ``xoffp`` and ``xofft`` held off in a
+copy of the one-shot, ``ip`` stayed at 1.61 V, because the unpowered lv gates
+hold the dump switch on, but ``cua`` filled to 3.30 V by the end of the
+``vdda`` ramp, and the lv row fails on it (``signoff sim`` of the startup bench
+at typ on that copy). ``settle_us`` was 5.65 us in that run, as without the
+fault.
+
+Code noise
+----------
+
+The noise bench (``benches/noise.sp``) runs ``.noise`` on the bias, the
+transconductor and the trim at zero input with the charge outputs held at
+0.5 V, and reads the difference of A's and B's currents. The same deck then
+runs REF and the one-shot on the same bias lines for 1.15 us, with REF's
+charge current copied from the held ``ir``. T_L is REF's first whole period,
+T_R/T_L comes from the slope of C1's ramp (T_R = 2 V_T / slope, so the
+parasitics on C1 count), and I_P is the mean current over the lag window of
+A's second pulse into a node held at 0.6 V. ``benches/post.py`` averages the
+noise over 64 T_L and multiplies it by 8192 (T_R/T_L) / I_P.
+
+================================== ========= ========= ========= ==========
+Noise bench                        typ       slow_cold fast_hot  Limit
+================================== ========= ========= ========= ==========
+T_L                                508.72 ns 610.62 ns 426.72 ns
+T_R/T_L                            0.9791    0.9717    0.9824
+I_P over the lag window            7.213 uA  6.629 uA  7.848 uA
+Density of I_A - I_B at 100 kHz    2.45 pA   2.01 pA   2.98 pA
+``code_rms_lsb``                   0.607     0.530     0.716     1 (stretch)
+================================== ========= ========= ========= ==========
+
+The density is per root hertz. With the typical T_L, I_P and T_R/T_L at every
+corner, the bench gave 0.61, 0.51 and 0.75 LSB (README, CI of commit 4213f1e).
+The figures are from ``signoff sim signoff/nyarc.toml noise --corner C``. The
+transient takes the bench from about 2 to 12 CPU-seconds a corner.

@@ -114,10 +114,22 @@ The spread of -0.71% to +0.34% is close to that of the previous comparator
 Current
 -------
 
-A comparator draws 2.4 uA from ``vdda`` in its tail. At typical the weak
-inverter draws about 1.7 uA from ``vdd``, because ``out`` rests near its
-threshold, and the sink bias draws 1.6 uA a copy. An oscillator's two
-comparators and their bias therefore take about 9.7 uA at typical, against
-9.8 uA for the previous pair of comparators. The inverter's current rises to
-about 4.4 uA at fast_hot, where no supply row applies. Its 0.5 um length trades
-about 0.7 ns of delay at typical for 0.7 uA a comparator.
+A comparator draws 2.4 uA from ``vdda`` in its tail, and the sink bias draws
+1.6 uA a copy. The weak inverter's current depends on where ``out`` rests.
+With a follower of 1 um by 0.13 um, ``out`` rested at 0.51 V, the inverter's
+PMOS was fully on and it drew 1.66 uA from ``vdd``, six of them 10 uA, almost
+all of the macro's ``vdd`` current. The follower is now 0.15 um by 0.5 um, so
+it needs more gate drive for the same excess current, ``out`` rests near
+0.65 V and the inverter draws about 0.6 uA (transistors 63.7 uA against 70.1
+at typical, current bench). The output inverter's PMOS went to the least
+width (0.15 um), which lowers its threshold and wins back about 0.13 ns.
+
+The cost is delay. At 4 mV/ns t_d is 8.12 ns at typical, 11.57 ns at
+slow_cold and 6.45 ns at fast_hot, against 7.21, 10.93 and 5.36 ns before
+(comparator testbench at each corner, ``signoff sim`` of a copy of the
+configuration with the new netlist), so the stretch row comparator_delay is
+missed by more. The trip-point sigma stayed at 1.15 mV (30 samples), REF's
+period moved by under 0.6%, and the span by -5.5 to -6.0 codes at every
+corner, so the gain against typical moved from 0.9943 to 0.9957 at its
+least (span bench at each corner). A gain inverter 1 um long instead saved
+only 0.7 uA a comparator for 1.4 ns of delay.
