@@ -59,8 +59,12 @@ showed where: REF's C1 comparator was tripping (``c1r`` at 1.029 V), and over
 the last three accepted points its gain node ``amp`` rose from 0.12 to 0.47 V
 and ``out`` fell from 0.46 to 0.41 V, with steps still 0.8 to 1.4 ns long. So
 the step was long as the gain stage began to flip, the mechanism described
-above; which device's iterate ran away inside the failing step was not
-printed.
+above. A run with a pass-through in place of ``psp103.osdi`` then showed the
+iterates inside the failing 1.51 ns step: REF's latch stack node ``rn1`` left
+the rails first (-1.65 V), the iterate swung through REF's output and the
+one-shot, and the one-shot's ``gatea`` ran away to 1.7e8 V before every node
+became NaN. Every shorter retry started from that NaN iterate
+(doc/failures/osc-latch-stack-node.rst).
 
 Fix: the conversion now runs its deck through ``benches/whole.py``, a command
 bench that writes the deck as signoff would, reruns a stopped transient once
@@ -73,3 +77,9 @@ stopped so far, in CI or outside it, and a stop there fails CI.
 CPU, while the rerun costs a second run only where a transient stops; the 1 ns
 rerun's code is judged like any other (see the README for the rerun of this
 conversion).
+
+With ``rn1`` held at 0 V ahead of C1's trip, the same conversion runs to its
+end at the 2 ns step. The count of Newton solves whose iterates leave the rails
+did not fall, though (about 4 a simulated microsecond at slow_cold, on every
+kind of trip), and a slow_cold span run still stopped once at the one-shot's
+comparator trip, so the rerun stays.
