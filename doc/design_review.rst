@@ -464,3 +464,116 @@ against typical), ``vt`` ripple from the comparator tails (about a third of a
 code), the oscillator latch with both comparators tripped or a rail absent,
 the dither plates' charge error, the logic's synchronizer on A's fall, and the
 window's count range (about 6,960 to 9,860 clocks).
+
+Review of the whole circuit
+---------------------------
+
+The whole circuit converted at every corner outside CI, and one reader worked
+cases through the netlists, benches and measurement scripts, with the
+landed commit's CI run and runs of one to sixteen ngspice side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The lock after trim was printed and never judged, the nearest step
+       was capped at 63 and not at the 26 usable steps, and the trim bench
+       divided by a constant that one search on an older commit had found.
+     - serious
+     - The nearest step is capped at ``USABLE_STEPS`` and a die beyond it is
+       rejected (``trim_fits = 0``). The ``usable`` bench holds A with that
+       trim at -40 mV and B at +40 mV in lock at every corner, and the trim
+       bench divides by the same constant.
+     - Rows ``offset_edge_locked``, ``offset_trim_fits`` (every offset
+       sample at every corner) and ``usable_trim_locked`` (every corner), in
+       CI; tests of the cap and the rejection in tests/test_measure.py.
+   * - W2
+     - The start-up overstress that R6, F6 and G2 are about was printed and
+       never judged.
+     - serious
+     - Project rows on the startup bench's lv-node peaks (at most 1.32 V,
+       with the three sink-bias diodes added to the lv list) and I_P bank
+       node peaks (at most 1.8 V) in both supply orders, and on vddok's trip
+       on vdd rising and falling (0.7 to 1.0 V, above the vdd of 0.49 to
+       0.58 V at which C1's reset switch stops holding C1). The start-up
+       gap between the rails is 6 us, since every one-rail peak comes within
+       3.9 us of its ramp.
+     - Rows ``startup_lv_peak_vdda_first``, ``startup_lv_peak_vdd_first``,
+       ``startup_bank_peak_vdda_first``, ``startup_bank_peak_vdd_first``,
+       ``vddok_vdd_rise_trip`` and ``vddok_vdd_fall_trip`` at every corner,
+       in CI. A netlist copy with the banks' diversion held off, run once at
+       typical outside CI, left the bank node at 1.61 V (the unpowered gates
+       keep the dump on) and filled ``cua`` to 3.30 V, so the lv row, not the
+       bank row, catches that slip.
+   * - W3
+     - REF's window at slow_cold came within 2.2% of the logic's upper bound
+       of 10,240 clocks, and T_L has about 1% sigma from mismatch.
+     - serious
+     - Bounds of 5,632 and 11,776 clocks. REF's window spans about 7,014
+       clocks at fast_hot and 10,023 at slow_cold, so the bounds stay 16% and
+       13% away with REF's period 4% off (doc/failures/logic-window-bounds.rst).
+     - Row ``osc_window_margin`` (osc bench, 12 mismatch samples at slow_cold
+       and fast_hot, bounds read from the RTL by benches/osc_window.py); the
+       logic's own test at 87.5, 87.75, 183.5 and 183.75 clocks a period.
+   * - W4
+     - ``supply_current`` had 1.1% margin, and its logic part had no wire
+       load and ran REF at 128.4 clocks against 130.45 measured.
+     - serious
+     - The logic's power now uses the kit's Liberty wire-load table for its
+       area, the clk net's C V^2 f and REF at 130.45 clocks, which raised
+       its figure from 53.5 to 73.1 uA. The logic was cut to 56.7 uA (two
+       cells on clk, explicit read gates, cheaper counter stages, a gated
+       division) and the oscillator comparators' gain inverters from
+       1.66 to about 0.6 uA each by a narrow, long follower
+       (doc/failures/supply-current-wire-load.rst). The 112 uA aim is not
+       met.
+     - Row ``supply_current`` in CI, with the logic figure from ``make
+       power`` (wire load and clk net included); pending item
+       ``supply_margin`` while the total is above 112 uA.
+   * - W5
+     - The conversions and the mismatch benches were cut at one minute in
+       CI, on a CPU sum read from ngspice's analysis time, which is wall
+       time.
+     - serious
+     - CPU from the operating system (user and system time of each ngspice
+       child), one ngspice a core (``-j`` of the core count), the conversions
+       and mismatch benches listed first, and no bench cut: each bench's
+       ``minutes`` is at least 1.5 times its wall time at 8 side by side.
+       Core runs last seven of their corner's longest REF period.
+     - Every row's bench runs to its end in CI; every whole-circuit bench
+       prints ``cpu_s``, ``simulated_us`` and ``cpu_s_per_us``; CI prints its
+       total CPU-minutes; the README's CI table.
+   * - W6
+     - The code-noise figure at slow_cold and fast_hot used typical T_L,
+       I_P and T_R/T_L.
+     - minor
+     - After its .noise, the noise bench runs REF on a copy of I_R and the
+       real one-shot for 1.15 us and takes T_L, T_R/T_L and I_P from them
+       (508.7, 610.6 and 426.7 ns; 0.979, 0.972 and 0.982; 7.21, 6.63 and
+       7.85 uA at typical, slow_cold and fast_hot).
+     - Row ``code_noise`` (stretch) at every corner.
+   * - W7
+     - The conversion at slow_cold and +40 mV stopped with "timestep too
+       small" at 47.2036 us every time, and its 1 ns rerun made it CI's
+       longest chain.
+     - serious
+     - A pass-through of the PSP library logged every Newton iterate of the
+       failing step: REF's reset stack node ``rn1`` floated near 0.7 V while
+       C1 charged and was thrown to -1.65 V at iteration 4, and the one-shot's
+       nodes reached NaN by iteration 30. The reset stack is reordered so
+       ``rn1`` sits at 0 V (doc/failures/osc-latch-stack-node.rst). The
+       general mechanism stays: at slow_cold each trip is crossed in one
+       1.1 to 1.5 ns step, and 191 Newton solves of that conversion left the
+       rails by more than 1.5 V before and 205 after the change. A slow_cold
+       span run on the final netlists stopped once at the one-shot's timing
+       comparator and ran through on its 1 ns rerun, so the rerun stays as
+       the net and the item stays open in signoff/pending
+       (``newton_runaway``).
+     - Row ``conversion_corners`` in CI, with ``reruns`` printed on every
+       conversion.

@@ -70,8 +70,7 @@ Fix: the conversion now runs its deck through ``benches/whole.py``, a command
 bench that writes the deck as signoff would, reruns a stopped transient once
 with a 1 ns maximum step and prints ``reruns``, as the core runs do. A plain
 deck can't rerun, since any ngspice error voids its run. The acquisition,
-current and start-up benches are still plain decks; none of their runs has
-stopped so far, in CI or outside it, and a stop there fails CI.
+current and start-up benches run their decks through the same script.
 
 ``chgtol`` stays at 1e-15 C. At 1e-16 C every bench costs about 1.7 times the
 CPU, while the rerun costs a second run only where a transient stops; the 1 ns

@@ -47,14 +47,18 @@ that every failure is on the list of open items in `signoff/pending`.
 
 Convert -40, 0 and +40 mV at the typical corner with the whole circuit and the
 logic in cosimulation. Each conversion is about 49 us of transient at typical
-and takes about 45 to 50 minutes of CPU, and the three run side by side:
+and takes about 20 minutes of CPU, and the three run side by side:
 
     make demo
 
 Run the tests, which build everything from source, run pytest, then
-`signoff run` on each configuration in `signoff/`, and print the open items:
+`signoff run` on each configuration in `signoff/` with one ngspice a core,
+and print the open items:
 
     make check
+
+`.ci/run` installs what the tests need, runs `make check` and prints its wall
+time and the CPU-minutes of every process under it.
 
 ## Results
 
