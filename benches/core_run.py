@@ -22,19 +22,21 @@ MAX_STEPS = 63
 # still drifted by 0.11 ns a period after 12 us. B held 26 steps at +40 mV at fast_hot.
 USABLE_STEPS = 26
 
-# A segment of a run lasts SETTLE_PERIODS then PERIODS of REF's longest period at the run's corner.
-# From the computed lock point the per-period code comes within 0.5 code of its final value after
-# 4 periods at every corner, and moves by under 0.1 code a period after that (span runs of CI at
-# commit 1216323).
+# A segment of a run lets REF settle for at least SETTLE_PERIODS of its own periods and then
+# measures the next PERIODS. From the computed lock point the per-period code comes within 0.5 code
+# of its final value after 4 periods at every corner, and moves by under 0.1 code a period after that
+# (span runs of CI at commit 1216323).
 SETTLE_PERIODS = 4
 PERIODS = 3
 
 # REF's longest period in a core run at each corner's process, with room for mismatch and the rails.
-# With dither low REF measured 508.6 ns at typ, 611.6 ns at slow_cold and 427.1 ns at fast_hot (CI of
-# commit 4213f1e), and the trim's 27 C runs 606 to 616 ns on ss and 411 ns on ff (signoff sim of the
-# trim and offset benches with 2 samples). REF's period sigma from mismatch is under 0.8%.
-PERIOD_BOUND_US = {"typ": 0.56, "slow_cold": 0.65, "fast_hot": 0.47}
-NOMINAL_TEMP = 27
+# With dither low REF measured 510.6 ns at typ, 611.7 ns at slow_cold and 429.5 ns at fast_hot, its
+# mismatch sigma is under 0.8% (osc bench), and the trim's 27 C runs gave 606 to 616 ns on ss and
+# 411 ns on ff (trim and offset benches, 2 samples each). A first segment lasts SETTLE_PERIODS +
+# PERIODS bounds, and REF's first rise comes a quarter period in, so a period of up to 0.965 of the
+# bound still leaves four whole periods to settle. A later segment starts at any phase of REF and
+# lasts one bound more.
+PERIOD_BOUND_US = {"typ": 0.56, "slow_cold": 0.66, "fast_hot": 0.47}
 
 # Runs are not folded where the lock settles slowly. At typ, a step of the input from 0 to -40 mV
 # left the code 63 codes from its own run after 4 periods, with the lag still drifting by 1.05 ns a
@@ -152,8 +154,8 @@ def period_bound(corner):
 def segment_ends(segments, bound):
     """End time of each segment in seconds."""
     ends, now = [], 0.0
-    for segment in segments:
-        now += (segment.settle + PERIODS) * bound * 1e-6
+    for index, segment in enumerate(segments):
+        now += (segment.settle + PERIODS + (1 if index else 0)) * bound * 1e-6
         ends.append(now)
     return ends
 
@@ -314,17 +316,18 @@ def lag_drift(wave, vdd, periods):
 
 
 def measure_segments(wave, vdd, segments, ends):
-    """Figures of each segment's last periods, after checking that REF fitted its settling and measured periods in it."""
+    """Figures of each segment's last periods, after checking that REF settled for its periods before them."""
     rises = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     results, start = [], 0.0
     for index, (segment, end) in enumerate(zip(segments, ends)):
-        inside = sum(start < t <= end for t in rises)
-        if inside < segment.settle + PERIODS:
-            raise RunError(f"segment {index + 1}: REF rose {inside} times, fewer than the {segment.settle + PERIODS} "
-                           f"periods it holds, so REF is slower than the run's bound")
-        part = measure.until(wave, end) if index < len(segments) - 1 else wave
+        part = measure.until(wave, end)
         result = Result(measure.phase_code(part, vdd, PERIODS), measure.locked(part, vdd, PERIODS),
                         measure.period(part, vdd, PERIODS) * 1e9, lag_drift(part, vdd, PERIODS) * 1e9)
+        first, _ = measure.window([t for t in rises if t <= end], PERIODS)
+        settled = (first - start) / (result.period_ns * 1e-9)
+        if settled < segment.settle - 1e-6:
+            raise RunError(f"segment {index + 1}: REF settled for {settled:.2f} of its {result.period_ns:.1f} ns periods "
+                           f"before the measured ones, fewer than {segment.settle}, so REF is slower than the run's bound")
         results.append(result)
         start = end
     return results

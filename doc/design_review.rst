@@ -577,3 +577,59 @@ landed commit's CI run and runs of one to sixteen ngspice side by side.
        (``newton_runaway``).
      - Row ``conversion_corners`` in CI, with ``reruns`` printed on every
        conversion.
+
+Review of the repairs
+---------------------
+
+The repairs of W1 to W7 changed the logic's bounds and clocking, the
+oscillator comparator's follower, REF's latch stack and the core runs. A
+reader who had no part in them worked cases through them with Icarus runs of
+the RTL and of the synthesised netlist, and ngspice runs of the osc, startup
+and usable benches at slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A core run only checked that REF rose seven times in a segment. REF's
+       first rise comes about a quarter period in, so a REF up to 12.5% slower
+       than the bound still passed with its measured periods starting after
+       3.2 periods, not four. Near the lock edge that matters: A with 26 steps
+       at -40 mV and fast_hot moved by 11 codes between 7 and 14 periods.
+     - minor
+     - Each segment now checks that REF settled for at least four of its own
+       measured periods before the three it measures, and fails otherwise. A
+       later segment, which starts at any phase of REF, lasts one bound
+       longer. slow_cold's bound went from 0.65 to 0.66 us.
+     - Test of a REF at 0.9, 0.96 and 1.1 times the bound in
+       tests/test_measure.py; every core run in CI.
+   * - E2
+     - ``valid``, ``code`` and ``error`` change on the same register clock.
+       A gate-level run of the logic's testbench on the synthesised netlist
+       that read ``code`` on ``valid``'s rise got the previous code (0, 2049
+       and 4096 where about 2050, 4097 and 6138 were expected). The RTL
+       simulation hides this.
+     - minor
+     - The host samples ``code`` one ``clk`` or more after ``valid`` rises
+       (doc/logic.rst, README pins). Setting ``valid`` one control clock
+       later is not built yet.
+     - The same gate-level run read 1 ns after ``valid`` passed every check.
+       No gate-level run is in CI yet (pending ``valid_same_edge``).
+
+Worked through and found sound: the control gate below the low gate (it
+changes only while ``low_clk`` is low), the low counter's hold outside the
+window, the division's own gate, the remainder's width against 2 x 11,776,
+the bounds' 16% and 13% margins, start falling from 12 ns before to 132 ns
+after the 96th REF rise in RTL and gates, the new follower's resting level
+(``out`` at 0.69 V at slow_cold, also with vdd absent, 0.81 V at most during
+start-up), the gain term 2 t_d/T_L (-0.62% and +0.19% against typical), every
+state of the reordered reset stack, and the usable trim of 26 steps at
+slow_cold and fast_hot on the new comparator. Not looked at: t_d against ramp
+rate in the whole core, ``out`` at fast_hot, STA on a propagated clock tree,
+and the convert, acquire, current, supply and span runs.

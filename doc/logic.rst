@@ -59,6 +59,10 @@ Result flags
 
 ``valid`` is cleared when the division starts, 32 clocks before the new code,
 and set with it. ``code`` and ``error`` never change while ``valid`` is high.
+Note that ``valid``, ``code`` and ``error`` leave the same register clock, so
+on the synthesised netlist a register that captures ``code`` on ``valid``'s
+rise can still see the previous code. Sample ``code`` and ``error`` one
+``clk`` period or more after ``valid`` rises.
 
 ``error`` is set with the code when A or B did not rise exactly 64 times in
 the window, when ``high + low`` lies outside 5,632 to 11,776, or when either

@@ -389,7 +389,7 @@ def test_run_length_follows_the_corner_and_temperature():
     assert core_run.period_bound(fast) == core_run.PERIOD_BOUND_US["fast_hot"] < core_run.period_bound(CORNER)
     assert core_run.period_bound(SimpleNamespace(name="other", temp=27)) == max(core_run.PERIOD_BOUND_US.values())
     ends = core_run.segment_ends([core_run.Segment(), core_run.Segment(settle=1)], 0.5)
-    assert ends == pytest.approx([3.5e-6, 5.5e-6])
+    assert ends == pytest.approx([3.5e-6, 6.0e-6])
 
 
 def test_deck_steps_input_and_trim_between_segments():
@@ -415,8 +415,30 @@ def test_segments_measured_apart_and_a_slow_ref_fails():
     results = core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 14e-6])
     assert [result.code for result in results] == pytest.approx([0.3 * 8192] * 2, abs=1)
     assert all(result.locked for result in results)
-    with pytest.raises(core_run.RunError, match="segment 2: REF rose"):
+    with pytest.raises(core_run.RunError, match="segment 2: REF settled for 0.00"):
         core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 9e-6])
+
+
+def ref_only(period, first, count=12):
+    """REF alone with its first rise at `first`, and A and B locked to it."""
+    times = [i * 0.2e-9 for i in range(int((first + count * period) / 0.2e-9))]
+    return {"time": times, "ref": square(times, period, first, first + period / 2, count=count),
+            "phase": square(times, period, first + 0.1 * period, first + 0.4 * period, count=count),
+            "out_a": square(times, period, first + 0.1 * period, first + 0.6 * period, count=count),
+            "out_b": square(times, period, first + 0.4 * period, first + 0.9 * period, count=count)}
+
+
+def test_a_slow_ref_fails_its_settling_check():
+    bound = 0.5
+    end = core_run.segment_ends([core_run.Segment()], bound)
+    for share, fits in ((0.9, True), (0.96, True), (1.1, False)):
+        period = share * bound * 1e-6
+        run = ref_only(period, 0.25 * period)
+        if fits:
+            assert core_run.measure_segments(run, VDD, [core_run.Segment()], end)[0].period_ns == pytest.approx(period * 1e9, rel=1e-3)
+        else:
+            with pytest.raises(core_run.RunError, match="slower than the run's bound"):
+                core_run.measure_segments(run, VDD, [core_run.Segment()], end)
 
 
 def test_trim_divides_by_the_usable_range(monkeypatch, capsys):

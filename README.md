@@ -35,7 +35,7 @@ rppd resistors, cap_cmim units and mirrors against the 0.5 V reference.
 | trim[6:0] | in | trim[6] selects B (1) or A (0), trim[5:0] the steps |
 | clk | in | 256 MHz counting clock |
 | rst_n, start | in | asynchronous reset, conversion request |
-| code[12:0], valid, busy, error | out | result, held from valid until the next result; error marks a conversion without lock |
+| code[12:0], valid, busy, error | out | result, held from valid until the next result and sampled one clk or more after valid rises; error marks a conversion without lock |
 
 ## Getting started
 
@@ -156,65 +156,41 @@ typical, and a conversion at +62 mV set `error` with code 8191
 
 ### Simulator settings and CPU
 
-The analog macro is 334 MOS (450 in the first cut): bias 40, transconductor
-46, trim 19, one-shot 60, REF, A and B 43 each with REF's 16 dither switches in
-the array, phase latch 24. The logic's bridges sample the macro's outputs
-directly, each loaded by 2 fF, and drive `en` and the dither bits through
-1 kOhm. CPU follows the count of MOS evaluations, and each
-oscillator or one-shot event costs about 100 to 200 time points.
+The analog macro is 334 MOS: bias 40, transconductor 46, trim 19, one-shot 60,
+REF, A and B 43 each with REF's 16 dither switches in the array, phase latch
+24. The logic's bridges sample the macro's outputs directly, each loaded by
+2 fF, and drive `en` and the dither bits through 1 kOhm. CPU follows the count
+of MOS evaluations (about 8 us a device and Newton iteration), not the count
+of unknowns. A REF period costs about 1,400 accepted time points and 27% more
+rejected ones, at about 3.4 Newton iterations a point, and each comparator
+trip or one-shot event about 130 of them.
 
-| Setting, span bench (no logic) | typ low, high | slow_cold low, high | fast_hot low, high | CPU a simulated us |
-|---|---|---|---|---|
-| chgtol=1e-16 | 3199.06, 4987.78 | 3202.37, 4982.07 | 3201.44, not run | 107 to 145 s |
-| chgtol=1e-15 | 3199.49, 4987.33 | 3202.89, 4981.38 | 3202.71, 4985.32 | 69 to 106 s |
-| default chgtol (1e-14) | stopped at 2.14 us | | | 52 s until the stop |
-| reltol=1e-3, chgtol=1e-16 | stopped at 1.12 us; rerun at a 1 ns step: 3215.97, 5050.03 | | | 46 to 53 s |
+Every whole-circuit bench takes its CPU from the operating system (user and
+system time of each ngspice child, `resource.getrusage`) and prints `cpu_s`,
+`simulated_us` and `cpu_s_per_us`. ngspice's own "Total analysis time" is the
+wall time of its process and says nothing about CPU once runs share cores.
+With one ngspice a core a core run costs 22 to 27 s of CPU a simulated
+microsecond and a conversion 20 to 22 s (the CI table below); with 16 runs
+on 8 cores each run took 80 s of wall a microsecond and the machine did 23%
+less work (runs on commit 9a264e7).
 
-These are `signoff sim` runs of the span bench outside CI: the typical ones on
-commit 3abc0b6's oscillator, one-shot and phase latch with the first cut's
-bias, the corner ones with the rebuilt bias before its second V_T decoupling
-unit was removed. chgtol=1e-15 moves the span codes by at most 1.3 codes
-against 1e-16 and costs about 0.6 times the CPU, so signoff/nyarc.toml uses
-it. reltol=1e-3 moves them by 17 and 62 codes and is no lever.
-
-The custom latches brought the one-shot's whole-circuit check from 143 to 90 s
-a microsecond at chgtol=1e-16. With xtrtol=7 in place of the default 1, one
-whole conversion at typical and 0 V ran at 78 s of CPU a simulated microsecond
-against 125 s (both under the same load of about ten runs on 8 cores). The
-exact phase ratio over the logic's window moved by 0.05 code (4093.596 against
-4093.648) and REF's period by 0.017%. The counted code moved from 4095 to 4090,
-because a change of REF's period by that much moves every edge of the window
-against the 256 MHz clock, and the count then lands elsewhere within its
-residue of about 3 codes rms (case D1 of doc/design_review.rst). Both runs are
-`signoff sim` of the convert bench at typical with the comparator wells on
-`vdda` and before the slew aid's bleed, one with `xtrtol=1` in the options.
-
-A REF period costs about 1,400 accepted time points and 27% more rejected
-ones, at about 3.4 Newton iterations a point. Eight dense events a period
-(the comparator trips of REF, A and B and the one-shot's two C_u resets) take
-about 130 points each: about 70 while a chain of some ten gates flips at 1 to
-30 ps steps, and about 35 while a reset switch empties a timing capacitor. In
-4 us runs of the convert deck at typical, none of these changed the count of
-points or iterations by more than 3%: the logic replaced by bench sources,
-the logic's clock 16 times slower, dither held low, and 300 ps bridge edges
-with weaker output buffers. Moving the comparator wells to `vdda` took 6% off
-the iterations. Kit buffers between the logic's bridges and the macro (28 MOS)
-cost 14% of the iterations and an extra edge after every event; without them
-the conversion at typical and 0 V gave an exact phase ratio of 4093.598
-against 4093.596 and a counted code of 4089 against 4090, and the slow_cold
-operating points no longer need source stepping or the transient fallback
-(doc/failures/convert-operating-point.rst). A 3 ns maximum step in place of
-2 ns took 1% off a span run's CPU (17,338 against 17,704 time points) and
-moved its code by 0.09 code, so the step is no lever either (two core runs at
-typical and -40 mV, side by side, under a load of about ten runs).
-
-The convert deck cost 48 s of CPU a simulated microsecond over its first 4 us
-with five runs on 8 cores. Over whole conversions on this commit's netlists,
-eight side by side on 8 cores, it cost 54 to 70 s (45 to 53 CPU-minutes a
-conversion; the conversion table above), against the 40 s that a 35-minute
-conversion needs. After the levers above, what is left needs fewer sequential
-gate flips at each event in the blocks themselves; the aim stays open in
-signoff/pending (`whole_speed`) with these figures.
+The tolerances in signoff/nyarc.toml (`reltol=1e-4`, gear, `chgtol=1e-15`,
+`xtrtol=7`, a 2 ns maximum step) are not a speed lever. On the span bench at
+typical (commit 9a264e7, CPU from the operating system) `reltol=2e-5` moved
+the span by 0.23 codes for 1.6 times the CPU and `chgtol=1e-16` by 0.14 codes
+for 1.6 times, so the figure has converged. `reltol=1e-3` ran in 58% of the
+CPU but lost lock at -40 mV, and the default `chgtol` stopped at +40 mV and
+lost lock at -40 mV: an injection-locked loop reads the integration's charge
+error as detuning. With `xtrtol=7` in place of its default of 1, one whole
+conversion at typical and 0 V moved its exact phase ratio by 0.05 code.
+CPU is therefore saved by fewer events and fewer sequential stages an event,
+and by shorter runs: core runs last seven of their corner's longest REF period
+(3.92 us at typ, 4.55 us at slow_cold, 3.29 us at fast_hot), four to settle
+from the computed lock point and three to measure, and they check that REF
+fitted those periods. Runs are folded into one transient only where the lock
+settles fast enough after the step (doc/failures/bench-folding.rst): the
+untrimmed and 16-step codes share a run, while a full-scale input step needs
+far more than four periods and a rail step throws REF out of its period.
 
 ### CI time
 
