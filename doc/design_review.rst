@@ -26,10 +26,9 @@ Findings on the plan
      - Balanced pseudo-random dither on REF's capacitors; typical T_L set
        away from a whole clock count.
      - The convert bench prints ``dither_residue`` (64 frac(T_L/T_clk)),
-       the code with dither on, ``exact_code`` and ``count_residue``; its
-       runs at every corner (``make records``) are recorded in the README,
-       and CI does not run them to the end (pending). The logic bench at commensurate periods is not
-       built yet (pending).
+       the code with dither on, ``exact_code`` and ``count_residue``, and
+       runs to its end at every corner in CI. The logic bench at
+       commensurate periods is not built yet (pending).
    * - R2
      - The 256 MHz logic was left out of the 125 uA budget.
      - serious
@@ -44,10 +43,11 @@ Findings on the plan
      - serious
      - Window budget counts the trimmed offset; trim range measured as 63
        times the 16-step step; DAC full scale shown at block level.
-     - The offset bench checks lock at the edge-side input after the trim on
-       every sample (``edge_locked``); the trim bench divides by 63 times the
-       16-step step; the trimdac bench shows full scale. The trim procedure
-       test with a die that needs 20 steps is not built yet (pending).
+     - Rows ``offset_edge_locked`` and ``offset_trim_fits`` on every offset
+       sample, and ``usable_trim_locked`` at every corner (W1 below); the
+       trim bench divides by the usable range's step count; the trimdac
+       bench shows full scale. The trim procedure test with a die that needs
+       20 steps is not built yet (pending).
    * - R4
      - A slow comparator on a shallow ramp makes t_d much larger than
        planned, and T_L's spread moves the gain through 2 t_d/T_L.
@@ -62,10 +62,9 @@ Findings on the plan
      - serious
      - Benches costed, mismatch benches against the least span, saved nodes
        limited.
-     - Each block bench's CPU time and the whole CI time are recorded in
-       the README's results. The whole circuit costs about 80 s of CPU a
-       simulated microsecond, about seven times the budget, so no
-       whole-circuit bench completes in CI yet (pending).
+     - Each whole-circuit bench prints its CPU from the operating system,
+       and the README's CI table gives each bench's CPU-minutes and the
+       whole CI time (W5 below).
    * - R6
      - With vdda up and vdd absent the capacitors charge past the thin-oxide
        rating, and both comparators can hold a latch stopped.
@@ -86,11 +85,10 @@ Findings on the plan
        duty from one comparator.
      - minor
      - Terms added.
-     - The trim bench measures the offset's spread. Its 12 samples at
-       typical, run outside CI by ``make records``, gave a sigma of 56.2
-       codes, 3.5% of the least span, against the 1.35% budgeted; the
-       ``trim_range`` row is still met (3 sigma within 0.63 of the 26 usable
-       steps, README). Which terms make the excess was not measured.
+     - The trim bench measures the offset's spread with 12 samples at
+       typical in CI (``trim_range``, README). On commit 9a264e7 its sigma
+       was 56.2 codes, 3.5% of the least span, against the 1.35% budgeted.
+       Which terms make the excess was not measured.
    * - R9
      - The one-shot's switched node shares charge with C1 at a voltage that
        falls with the lag.
@@ -127,8 +125,8 @@ Cases from the second reading
        every corner, doc/lock_window.rst), and the trim bench divides by it.
        The offset bench's edge check on every sample now also tests the lag
        drift, since one rise a period did not see a slow slip
-       (doc/failures/lock-check-slow-drift.rst). The ``window`` bench
-       re-checks the range; no row uses it.
+       (doc/failures/lock-check-slow-drift.rst). The ``usable`` bench
+       holds the range at every corner in CI (row ``usable_trim_locked``).
    * - C3
      - A bench that starts A and B at their lock point cannot time
        acquisition or the conversion's wait.
@@ -202,8 +200,8 @@ ngspice runs of REF at the three corners.
        share.
      - serious
      - Counting redesigned with gated ripple counters (see below).
-     - The current bench; the logic draws 53.5 uA by ``make power``
-       against its 40 uA share (pending).
+     - The current bench; the logic draws 56.7 uA by ``make power``, wire
+       load included, against its 40 uA share (pending ``logic_share``).
 
 Review of the gated counting
 ----------------------------
@@ -298,10 +296,10 @@ moved to the 1.2 V side and the one-shot's banks stay on.
      - Custom latches in place of kit cells (450 MOS down to about 370 with
        the logic's buffers), ``xtrtol=7``, ``chgtol=1e-15`` in place of
        1e-16, benches without the logic started at the computed lock point.
-     - Every whole-circuit bench prints ``cpu_s_per_us``; the README's CI
-       table gives each bench's share. The 40 s a microsecond aim is missed
-       (about 70 to 80), which is why some whole-circuit rows do not run to
-       the end in CI (signoff/pending).
+     - Every whole-circuit bench prints ``cpu_s_per_us`` from the operating
+       system's CPU; the README's CI table gives each bench's share. The
+       earlier figures of 70 to 80 s a microsecond were ngspice's wall time
+       under load (W5 below).
    * - F3
      - Supply current 131 uA against 125: the logic drew 79.9 uA, 17.8 of it
        in the clk-rate prescaler of the REF time-out.
@@ -329,8 +327,7 @@ moved to the 1.2 V side and the one-shot's banks stay on.
        tail, with area in the pair and the sink. Sigma 1.62 mV over 30
        samples.
      - Row ``comparator_offset`` (cmpmismatch bench, 30 samples at typical);
-       ``offset_trimmed`` and ``trim_range`` with mismatch, met outside CI
-       by ``make records`` and cut in CI (signoff/pending, README).
+       ``offset_trimmed`` and ``trim_range`` with mismatch, in CI.
    * - F6
      - With vdda ramping in 2 us every unit current reached six times its
        value, vt 3.2 V, and an lv diode load 1.39 V at slow_cold.
