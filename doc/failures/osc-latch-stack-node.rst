@@ -117,3 +117,84 @@ Tried and dropped
   node. The longest step across each trip stayed 1.2 to 1.6 ns in a 3 us osc
   run at slow_cold, and 5 fF added 2.0 ns to t_d at 4 mV/ns (12.88 ns, on the
   comparator before the narrow follower).
+
+Stops on commit a78662d
+-----------------------
+
+CI on commit a78662d met two more stops at slow_cold, and both runs went
+through on their 1 ns reruns. Each deck was copied unchanged into build/h7
+with signoff's ``.spiceinit`` beside it, that file's ``psp103.osdi`` line was
+pointed at the pass-through (build/h7/shim, logging from about 10 ns before
+the stop), and the deck was run again with ``ngspice -b``. Both stopped at the
+same time point as in CI.
+
+======================  ==========  ===========================  ========================
+Run                     Stop        Failing step                 CPU to the stop
+======================  ==========  ===========================  ========================
+conversion at -40 mV    4.09844 us  1.34 ns, REF's C2 trip       67.6 s CI, 75.2 s traced
+``span_high`` (+40 mV)  1.48985 us  2 ns, one-shot timing trip   40.7 s CI, 41.2 s traced
+======================  ==========  ===========================  ========================
+
+In the conversion, REF's C2 comparator flips in iterations 1 to 3 (``amp``
+0.44 to 0.77 V, ``s2b`` 1.08 to 0.15 V) and ``reset`` rises to 0.63 V. In
+iteration 4 the set stack node ``sn`` (between ``xsetn0`` and ``xsetn1``)
+goes to -2.38 V, the first node off the rails, and ``rn1`` to -0.44 V. By
+iteration 6 REF's ``reset`` and ``set`` are at 13.4 V and -7.8 V and the
+one-shot's ``pulse``, ``ip`` and ``refb`` at -2.1 kV, -1.2 kV and 528 V. The
+bias block follows with up to 1e5 V in iterations 13 to 15, ``ref`` reaches
+4e8 V in iteration 21 and every node is NaN in iteration 22. The 12 cuts down
+to 2.5e-21 s all started from NaN.
+
+This is the mirror image of the 47.2 us stop. While C2 charges, ``set`` is
+high and ``reset`` low, so ``sn`` is held only through ``xsetn0`` (gate
+``s1b``) in subthreshold, with ``xsetn1`` off. At the last accepted point
+``sn`` was at 0.705 V, and ``xsetn0`` had a V_GS of 0.375 V against a
+threshold of 0.60 V and carried 74 pA (the kit's model at mos_ss and -40 °C
+in an operating point, build/h7/region).
+
+In the span run the one-shot's timing comparator flips in iterations 1 and 2
+(``out`` 0.47 to 0.72 V, ``cmpb`` 1.08 to 0.36 V). In iteration 3 the latch
+enable ``open`` overshoots to 2.51 V against the 1.08 V rail, the first
+iterate off the rails, and in iteration 4 ``openb`` goes to -3.22 V and the
+done latch's stack nodes ``dip`` and ``din`` to -0.73 V and -0.29 V. Then ``done`` reaches 4.7 V
+(iteration 6), the XOR's stack nodes -3.4 to -4.6 V (7 to 17), ``gatea``
+166 V and ``cua`` -124 V (25), ``dip`` -71 V (35) and the comparator's tail
+3e5 V (40). The solve ended at 101 iterations without NaN. Each of the 13
+cuts started from the iterate that the solve before it ended on (every node
+equal), left the rails within two iterations, and NaN came in the tenth.
+
+``open`` is a NAND output held low through ``xenn0`` and ``xenn1``, both
+fully on, so it only overshoots. The nodes with almost nothing in their rows
+are the stack nodes of the done latch's clocked inverter. With ``ref`` high
+and the comparator not tripped, ``refb`` and ``open`` are low. ``din`` then
+sits between two off devices (``xdin0`` and ``xdin1``) and had drifted to
+-0.23 V. ``dip``, which carries the pull-up of ``done`` when ``open`` rises,
+is held only through ``xdip0`` in subthreshold at 0.40 V (V_SG 0.40 V against
+a threshold of 0.62 V, 0.37 nA).
+
+As at 47.2 us, these nodes are only where these two solves went wrong. The
+second pass-through (build/h7/shim2, 89.8 s and 42.2 s of CPU to the same
+stops) found 6 other solves more than 1.5 V past the rails over 0.5 to 4.1 us
+of the conversion, first at the done latch's keeper, the XOR, the phase latch,
+A's reset stack and a steering switch, and none over the 1.49 us of the span
+run.
+
+Proposed fix
+~~~~~~~~~~~~
+
+Neither change has been made or run. Sizes stay as they are in both.
+
+* In ``nyarc_osc``, ``reset`` drives the device at ``set`` (``xsetn0``) and
+  ``s1b`` the one below it, so ``sn`` sits at 0 V through the device of
+  ``s1b`` while C2 charges. This is the set-stack half of the reordering of
+  both stacks under Tried and dropped, which on the comparator before the
+  narrow follower moved the +40 mV stop to 11.3 us at the phase latch and
+  left the rate unchanged. It must be judged on the present netlist by the
+  count over whole conversions, not by one stop.
+* In the one-shot's done latch, ``open`` and ``openb`` drive the devices at
+  ``done`` (``xdin0``, ``xdip0``) and ``refb`` the devices at the rails
+  (``xdin1``, ``xdip1``). The stack node in the next pull path of ``done``
+  then sits at its rail through an on ``refb`` device while the comparator is
+  not tripped (``dip`` at vdd while ``ref`` is high, ``din`` at 0 V while it
+  is low). The other node still floats, behind a ``refb`` device that stays
+  off through the trip.

@@ -255,7 +255,8 @@ runs needed a rerun.
 | benches/ | ngspice benches and their measurement scripts |
 | signoff/ | sign-off configuration, the locked limits' copy and the open items |
 | tests/ | pytest suite, planted faults and test cases |
-| doc/ | datasheet, design review, block notes and design failures |
+| tools/ | the CPU report that CI prints |
+| doc/ | design review, block notes and design failures |
 
 ## References
 
