@@ -15,8 +15,12 @@ rstart starts start 1k
 * logic drives en; dither held off so that each period's code is steady
 xlogic vdd 0 rst_n start ref phase out_a out_b en ldth0 ldth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
-xd0 dth0 vddb 0 sg13g2_tielo
-xd1 dth1 vddb 0 sg13g2_tielo
+
+* Hold dither low through the logic's 1 kohm output, not with kit tie cells. With tie cells the
+* operating point at slow_cold and +40 mV failed gmin and source stepping and the transient op.
+vdth dthl 0 0
+rdth0 dthl dth0 1k
+rdth1 dthl dth1 1k
 
 .control
 save v(ref) v(phase) v(out_a) v(out_b) v(en)

@@ -260,7 +260,13 @@ def run_with_rerun(corner, name, write, told=""):
             done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
         seconds = child_cpu_seconds() - before
         text = log.read_text(errors="replace")
-        simulated = measure.simulated_us(text) if "simulated_us" in text else 0.0
+        # a run that stopped at its operating point printed no simulated time
+        try:
+            simulated = measure.simulated_us(text)
+        except measure.MeasureError:
+            if done.returncode == 0 and not failed(text):
+                raise
+            simulated = 0.0
         CPU["seconds"] += seconds
         CPU["simulated_us"] += simulated
         print(f"  cpu {seconds:.1f} s for {simulated:.3f} us", flush=True)

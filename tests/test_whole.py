@@ -53,7 +53,7 @@ def test_deck_that_cannot_be_written(tmp_path, monkeypatch, environment, deck, m
 def test_stopped_transient_is_rerun_at_1ns(tmp_path, monkeypatch):
     """The first try's log shows a stop, so the rerun's deck has a 1 ns step and its label and log come back."""
     corner = SimpleNamespace(folder=tmp_path)
-    logs = iter(["doAnalyses: TRAN:  Timestep too small; time = 4.7e-05\n", "code = 4090\n"])
+    logs = iter(["doAnalyses: TRAN:  Timestep too small; time = 4.7e-05\nsimulated_us = 47\n", "simulated_us = 59\ncode = 4090\n"])
 
     def fake_ngspice(command, cwd, stdout, stderr):
         stdout.write(next(logs))
@@ -61,7 +61,7 @@ def test_stopped_transient_is_rerun_at_1ns(tmp_path, monkeypatch):
 
     monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
     label, rerun, text = core_run.run_with_rerun(corner, "convert", lambda label, step_ns: f"{label} {step_ns}n\n")
-    assert (label, rerun, text) == ("convert_rerun", True, "code = 4090\n")
+    assert (label, rerun, text) == ("convert_rerun", True, "simulated_us = 59\ncode = 4090\n")
     assert (tmp_path / "convert_rerun.sp").read_text() == "convert_rerun 1n\n"
 
 
@@ -81,3 +81,29 @@ def test_startup_deck_steps_both_transients(environment):
     lines = whole.deck("startup", CORNER, 1).split("\n")
     transients = [line for line in lines if line.startswith("tran ")]
     assert len(transients) == 2 and all(line.endswith(" 1n") for line in transients)
+
+
+def test_stop_at_the_operating_point_is_rerun(tmp_path, monkeypatch):
+    """A first try that stops before its first time point prints no simulated time and is still rerun."""
+    corner = SimpleNamespace(folder=tmp_path)
+    logs = iter(["doAnalyses: TRAN:  Timestep too small; initial timepoint: cause unrecorded.\n"
+                 "Error: RHS \"time[length(time) - 1] * 1e6\" invalid\n",
+                 "simulated_us = 14\ncode = 4090\n"])
+
+    def fake_ngspice(command, cwd, stdout, stderr):
+        stdout.write(next(logs))
+        return SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
+    before = dict(core_run.CPU)
+    label, rerun, _ = core_run.run_with_rerun(corner, "acquire", lambda label, step_ns: f"{label} {step_ns}n\n")
+    assert (label, rerun) == ("acquire_rerun", True)
+    assert core_run.CPU["simulated_us"] - before["simulated_us"] == pytest.approx(14.0)
+
+
+def test_finished_run_without_simulated_time_fails(tmp_path, monkeypatch):
+    corner = SimpleNamespace(folder=tmp_path)
+    monkeypatch.setattr(core_run.subprocess, "run",
+                        lambda command, cwd, stdout, stderr: stdout.write("code = 4090\n") and SimpleNamespace(returncode=0))
+    with pytest.raises(core_run.measure.MeasureError, match="no simulated time"):
+        core_run.run_with_rerun(corner, "acquire", lambda label, step_ns: "")

@@ -28,3 +28,17 @@ buffers. Dynamic gmin stepping then converges at all nine operating points,
 and the deck needs about 11% less CPU (243 s against 215 s for 4 us run side
 by side at typical). The whole conversion at slow_cold and 0 mV then ran
 through with code 4090 (exact phase code 4092.396, ``error`` low).
+
+Tie cells on the acquisition bench's dither pins
+------------------------------------------------
+
+With the comparator's new follower and REF's reordered reset stack, the
+acquisition bench's operating point at slow_cold and +40 mV failed gmin
+stepping, source stepping and the transient op, so its transient stopped at
+the initial time point (CI of commit a78662d). The bench held both dither
+pins low with kit tie cells, whose inner loops are a poor start for Newton.
+The same deck with the pins held through 1 kOhm to a 0 V source, as the
+logic's output bridge drives them in the conversion, passed dynamic gmin
+stepping, and the bench now does that. Note also that a run which stops at
+its operating point prints no simulated time; the bench runner now reruns it
+like any other stop instead of failing on the missing figure.
