@@ -37,6 +37,7 @@ PERIODS = 3
 # bound still leaves four whole periods to settle. A later segment starts at any phase of REF and
 # lasts one bound more.
 PERIOD_BOUND_US = {"typ": 0.56, "slow_cold": 0.66, "fast_hot": 0.47}
+NOMINAL_TEMP = 27
 
 # Runs are not folded where the lock settles slowly. At typ, a step of the input from 0 to -40 mV
 # left the code 63 codes from its own run after 4 periods, with the lag still drifting by 1.05 ns a

@@ -500,3 +500,16 @@ def test_supply_runs_every_rail_setting(monkeypatch, capsys):
     figures = printed(capsys)
     assert figures["zero_move_codes"] == pytest.approx(5.0)
     assert figures["zero_move_pct"] == pytest.approx(500.0 / core_run.LEAST_SPAN, abs=1e-4)
+
+
+def test_untrimmed_and_step_runs_at_27c_and_nominal_rails(monkeypatch):
+    calls = []
+
+    def simulate(corner, name, segments, sign=0, temp=None, dither=False):
+        calls.append((name, [(segment.steps, segment.rails(corner)) for segment in segments], sign, temp))
+        return [core_run.Result(4120.0, True, 611.0, 0.01), core_run.Result(3948.0, True, 611.0, 0.01)]
+
+    monkeypatch.setattr(core_run, "simulate", simulate)
+    corner = SimpleNamespace(name="slow_cold", temp=-40, vdd=1.08, vdda=3.0)
+    assert core_run.untrimmed_and_step(corner) == (4120.0, pytest.approx(172.0 / 16))
+    assert calls == [("untrimmed", [(0, (1.2, 3.3)), (16, (1.2, 3.3))], 0, 27)]
