@@ -62,97 +62,112 @@ time and the CPU-minutes of every process under it.
 
 ## Results
 
-Every figure comes from the schematic; no layout is drawn yet. Block rows and
-the whole-circuit rows that CI runs to the end are from CI (`bash .ci/run` in
-a fresh clone of commit 4213f1e, read from `build/signoff/nyarc/spec/values.csv`).
-The conversions and the mismatch rows were run outside CI (`make records`),
-as they come to many CPU-hours.
+Every figure comes from the schematic; no layout is drawn yet. Unless a line
+says otherwise, the figures are from CI of commit 59aad4c (`bash .ci/run` in a
+fresh clone with an empty HOME, on 8 cores, read from
+`build/signoff/nyarc/spec/values.csv` and each run's `command.log`). Every row
+runs to its end in CI.
 
 ### Blocks
 
-| Row or figure | Bench | typ | slow_cold | fast_hot | Limit |
+| Row | Bench | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| opamp_stability (phase margin) | loop | 62.7° | 61.8° | 64.4° | at least 60° |
-| transconductor_stability, loop gain (least of three loops) | gmloop | 68.8°, 63.8 dB | 69.3°, 67.6 dB | 68.7°, 57.4 dB | at least 60°, at least 55 dB |
-| G R_B (ideal 1.25), k_0 (ideal 0.85) | gmdc | 1.2479, 0.8522 | 1.247, 0.8528 | 1.247, 0.8515 | ±1% |
-| trim DAC full scale over its 16-step step | trimdac | 62.94 | 62.91 | 62.90 | 62.5 to 63.5 |
-| REF period, in clocks | osc | 508.6 ns, 130.2 | 610.2 ns, 156.2 | 427.1 ns, 109.3 | window of 6,144 to 10,240 clocks |
-| dither steps dth0, dth1, in clocks (stretch) | osc | 0.203, 0.448 | 0.252, 0.543 | 0.162, 0.358 | 0.15 to 0.35, 0.35 to 0.65 |
-| comparator t_d at 4 mV/ns (stretch) | comparator | 7.21 ns | 10.93 ns | 5.36 ns | at most 7 ns |
-| comparator trip-point sigma, 30 samples | cmpmismatch | 1.15 mV | | | at most 2 mV |
-| REF latch's narrowest set or reset pulse | osc | 3.37 ns | 4.67 ns | 3.13 ns | at least 1 ns |
-| one-shot t_p, k_P,eff over the lag window | oneshot | 86.3 ns, 1.812 | 102.9 ns, 1.816 | 72.0 ns, 1.810 | k_P,eff 1.773 to 1.827 |
-| one-shot kick on vbp, vbpc, vt | oneshot | 0.13, 9.2, 0.15 mV | 0.12, 8.5, 0.12 mV | 0.14, 9.9, 0.17 mV | vbp at most 1 mV |
-| one-shot charge share, 0.6 V against 1.0 V (stretch) | oneshot | 0.021% | 0.018% | 0.029% | at most 0.2% |
-| one-shot narrowest asynchronous pulse | oneshot | 1.83 ns | 2.79 ns | 1.56 ns | at least 1 ns |
-| phase latch error, narrowest pulse | phase | 0.041, 1.31 ns | 0.067, 1.55 ns | 0.032, 1.63 ns | at most 0.5 ns, at least 1 ns |
-| bias ramp: unit-current peak over settled, lv peak | biasramp | 1.98, 0.56 V | 1.00, 0.57 V | 1.69, 0.53 V | at most 2.5, at most 1.32 V |
-| vddok trip on vdda with vdd up | biastrip | 2.53 V | 2.77 V | 2.15 V | 2.0 to 2.9 V |
-| code_noise (stretch), from .noise | noise | 0.61 LSB | 0.51 LSB | 0.75 LSB | at most 1 LSB |
-| logic current, synthesised netlist, one conversion | make power | 53.5 µA | | | share of 40 µA |
+| opamp_stability | loop | 62.7° | 61.7° | 64.4° | at least 60° |
+| transconductor_stability | gmloop | 68.8° | 69.3° | 68.6° | at least 60° |
+| transconductor_loop_gain | gmloop | 63.8 dB | 67.6 dB | 57.4 dB | at least 55 dB |
+| transconductance_ratio (G R_B, ideal 1.25) | gmdc | 1.2479 | 1.2473 | 1.2471 | 1.2375 to 1.2625 |
+| charge_current_ratio (k_0, ideal 0.85) | gmdc | 0.8522 | 0.8528 | 0.8515 | 0.8415 to 0.8585 |
+| trim_dac_full_scale (over the 16-step step) | trimdac | 62.94 | 62.91 | 62.90 | 62.5 to 63.5 |
+| dither_step_low (stretch) | osc | 0.203 | 0.252 | 0.160 | 0.15 to 0.35 clocks |
+| dither_step_high (stretch) | osc | 0.447 | 0.546 | 0.364 | 0.35 to 0.65 clocks |
+| osc_latch_pulse | osc | 3.30 ns | 4.53 ns | 3.09 ns | at least 1 ns |
+| comparator_delay at 4 mV/ns (stretch) | comparator | 8.11 ns | 11.55 ns | 6.45 ns | at most 7 ns |
+| oneshot_pulse_ratio (k_P,eff) | oneshot | 1.812 | 1.816 | 1.810 | 1.773 to 1.827 |
+| oneshot_bias_kick (vbp) | oneshot | 0.13 mV | 0.12 mV | 0.14 mV | at most 1 mV |
+| oneshot_charge_share (stretch) | oneshot | 0.021% | 0.016% | 0.029% | at most 0.2% |
+| oneshot_async_pulse | oneshot | 1.83 ns | 2.79 ns | 1.56 ns | at least 1 ns |
+| phase_latch_error | phase | 0.041 ns | 0.067 ns | 0.032 ns | at most 0.5 ns |
+| phase_latch_pulse | phase | 1.31 ns | 1.55 ns | 1.63 ns | at least 1 ns |
+| bias_ramp_overshoot | biasramp | 1.98 | 1.00 | 1.69 | at most 2.5 |
+| bias_ramp_lv_peak | biasramp | 0.90 V | 0.74 V | 0.88 V | at most 1.32 V |
+| vddok_vdda_trip | biastrip | 2.53 V | 2.77 V | 2.15 V | 2.0 to 2.9 V |
+| vddok_vdd_rise_trip (project row) | biastrip | 0.898 V | 0.979 V | 0.800 V | 0.7 to 1.0 V |
+| vddok_vdd_fall_trip (project row) | biastrip | 0.859 V | 0.945 V | 0.754 V | 0.7 to 1.0 V |
+| code_noise (stretch, from .noise) | noise | 0.60 LSB | 0.53 LSB | 0.71 LSB | at most 1 LSB |
+| comparator_offset (trip-point sigma, 30 samples) | cmpmismatch | 1.15 mV | | | at most 2 mV |
+| osc_window_margin (project row, 12 samples, least and most) | osc | | 15.96 to 18.75% | 19.41 to 20.82% | at least 10% |
 
-The code noise is an estimate from .noise of the transconductor and bias (the
-difference of A's and B's charge currents, averaged over the 64-period
-window), not from a transient.
+REF's window of 64 periods against the logic's bounds of 5,632 and 11,776
+clocks keeps at least 16% margin on every sample (doc/failures/logic-window-bounds.rst).
+The comparator's delay grew with its new follower (doc/comparator.rst), so
+the stretch row comparator_delay is missed at typical and slow_cold.
 
 ### Whole circuit
 
 | Row | Bench | typ | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| span_typical, span_least, span_most | span | 1786.0 codes | 1775.8 codes | 1785.3 codes | 1593 to 1947 codes |
-| span_locked (project row: locked, lag drift at most 0.05 ns a period) | span | 1 | 1 | 1 | at least 1 |
-| gain_low_ratio, gain_high_ratio | goals | 0.9943, 1.0000 (least and greatest span over typical) | | | 0.97 to 1.03 |
+| span_typical, span_least, span_most | span | 1780.5 codes | 1773.0 codes | 1779.3 codes | 1593 to 1947 codes |
+| span_locked (project row) | span | 1 | 1 | 1 | at least 1 |
+| gain_low_ratio, gain_high_ratio (least and greatest span over typical) | goals | 0.9958, 1.0000 | | | 0.97 to 1.03 |
 | acquisition at -40, +40 mV | acquire | 8, 7 periods | 8, 7 periods | 8, 7 periods | at most 30 |
-| supply_current (transistors 70.1, logic 53.5) | current | 123.6 µA | | | at most 125 µA |
-| startup, the later of vdda first and vdd first | startup | 5.65 µs | 8.21 µs | 5.32 µs | at most 10 µs |
+| supply_current (transistors 63.7, logic 56.7) | current | 120.4 µA | | | at most 125 µA |
+| startup, the later of vdda first and vdd first | startup | 5.89 µs | 8.53 µs | 5.17 µs | at most 10 µs |
+| startup_lv_peak, vdda first and vdd first (project rows) | startup | 1.121, 1.121 V | 1.127, 1.126 V | 1.120, 1.310 V | at most 1.32 V |
+| startup_bank_peak, vdda first and vdd first (project rows) | startup | 1.589, 1.617 V | 1.617, 1.616 V | 1.556, 1.630 V | at most 1.8 V |
+| usable_trim_locked (project row, 26 steps) | usable | 1 | 1 | 1 | at least 1 |
+@@MISMATCH@@
+
+The supply current misses the project's aim of 112 µA (10% under the limit)
+after the attempts in doc/failures/supply-current-wire-load.rst and
+doc/failures/logic-clock-power.rst: the logic's figure now includes the kit's
+wire-load estimate and the clk net, and the six comparators' gain inverters
+draw 0.6 µA each instead of 1.66. The lv-node peak at fast_hot with vdd first
+(1.310 V on `ia`) leaves 10 mV to the rating; it comes from vt overshooting
+just after the vdda ramp.
 
 The span bench starts REF, A and B at their computed lock point, lets them
-settle for 4 REF periods and measures the exact phase ratio over the next 3
-(4.55 us a run, seven of the longest REF periods). `span_locked`, a project
-row, holds both runs to one rise of A and B in every measured period and a lag
-drift of at most 0.05 ns a period. One slow_cold span run once stopped at the
-2 ns step and ran through when rerun at 1 ns (`reruns = 1`). The acquisition counts REF periods from `en` until the
-per-period phase code stays within 1 code, with dither held off; its 14 us
-run can show a lock within about 17 periods at slow_cold. The startup bench
-runs 14 us past the last rail. The comparator wells on `vdda` keep the kicks
-on `vt` under 5 mV (doc/failures/vt-kicks.rst), and the slew aid's bleed
-removed a slow tail of the bias after a `vdda` ramp
-(doc/failures/bias-slew-aid-tail.rst).
+settle for at least four REF periods and measures the exact phase ratio over
+the next three. `span_locked`, a project row, holds both runs to one rise of
+A and B in every measured period and a lag drift of at most 0.05 ns a period.
+The acquisition counts REF periods from `en` until the per-period phase code
+stays within 1 code, with dither held low through the logic's 1 kOhm output.
+The startup bench ramps the rails 6 us apart and runs 14 us past the last one.
 
-The conversions were run outside CI by `signoff sim signoff/nyarc.toml demo
---corner CORNER --at vin=-0.04,0,0.04` (the `demo` bench is the conversion
-without CI's time limit; `make records` runs it at every corner), on this
-commit's netlists: eight as the plain deck `benches/convert.sp`, side by side
-on 8 cores, and slow_cold's 0 and +40 mV later through `benches/whole.py`,
-beside the mismatch records. The slow_cold run at +40 mV stopped at 47.2 us
-with "timestep too small" as a plain deck; through `benches/whole.py` it met
-the same stop at the 2 ns step and ran through on its rerun with a 1 ns
-maximum step (`reruns = 1`, doc/failures/whole-circuit-timestep.rst). The +60 mV run is older: it ran on
-the netlists of commit 3abc0b6, whose bias still had two V_T decoupling units
-and whose comparator wells sat on the tail, and its code was read from the
-printed bits.
+The offset bench trims each sample at 27 C and nominal rails (untrimmed code,
+then the 16-step code, in one run), caps the nearest step at the 26 usable
+steps and rejects a die that needs more (`trim_fits`), then measures the
+trimmed code and the lock at the input that pushes the trimmed oscillator to
+its window edge (`edge_locked`) at the corner. The `usable` bench holds A with
+26 steps at -40 mV and B with 26 at +40 mV in lock at every corner, so the
+divisor of `trim_range` is shown again by every CI (doc/lock_window.rst).
 
-| Corner | vin | Code | Ideal | Code error | Exact phase ratio over the window | `error` | CPU |
-|---|---|---|---|---|---|---|---|
-| typ | -40 mV | 3201 | 3211.0 | 10.0 | 3200.76 | low | 2934 s for 49.2 us |
-| typ | 0 | 4090 | 4096.0 | 6.0 | 4093.60 | low | 2772 s for 49.2 us |
-| typ | +40 mV | 4987 | 4981.0 | 6.0 | 4986.42 | low | 2994 s for 49.2 us |
-| slow_cold | -40 mV | 3208 | 3211.0 | 3.0 | 3204.83 | low | 3183 s for 59.0 us |
-| slow_cold | 0 | 4090 | 4096.0 | 6.0 | 4092.39 | low | 3668 s for 59.0 us |
-| slow_cold | +40 mV | 4976 | 4981.0 | 5.0 | 4980.30 | low | 2220 s to the stop at 47.2 us, then 4019 s for 59.0 us at a 1 ns step |
-| fast_hot | -40 mV | 3206 | 3211.0 | 5.0 | 3201.56 | low | 2917 s for 41.4 us |
-| fast_hot | 0 | 4096 | 4096.0 | 0.0 | 4094.02 | low | 2688 s for 41.4 us |
-| fast_hot | +40 mV | 4986 | 4981.0 | 5.0 | 4986.62 | low | 2876 s for 41.4 us |
-| typ (commit 3abc0b6) | +60 mV | 5644 | 5423.5 | | 5646.12 | low | 4335 s for 47.8 us |
+The conversions run the whole circuit with the logic in cosimulation, one
+a run, from `rst_n` to `valid`. `error` stayed low on all nine.
+
+| Corner | vin | Code | Ideal | Code error | Exact phase ratio over the window | Counting residue | reruns | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typ | -40 mV | 3205 | 3211.0 | 6 | 3203.58 | 1.42 | 0 | 1137 s for 49.4 µs |
+| typ | 0 | 4104 | 4096.0 | 8 | 4093.67 | 10.33 | 0 | 1088 s for 49.4 µs |
+| typ | +40 mV | 4986 | 4981.0 | 5 | 4983.79 | 2.21 | 0 | 1139 s for 49.4 µs |
+| slow_cold | -40 mV | 3197 | 3211.0 | 14 | 3206.17 | 9.17 | 1 | 85 s to the stop at 4.10 µs, then 1303 s for 59.1 µs at a 1 ns step |
+| slow_cold | 0 | 4090 | 4096.0 | 6 | 4092.61 | 2.61 | 0 | 1118 s for 59.1 µs |
+| slow_cold | +40 mV | 4981 | 4981.0 | 0 | 4978.92 | 2.08 | 0 | 1224 s for 59.1 µs |
+| fast_hot | -40 mV | 3207 | 3211.0 | 4 | 3204.55 | 2.45 | 0 | 1091 s for 41.7 µs |
+| fast_hot | 0 | 4096 | 4096.0 | 0 | 4094.03 | 1.97 | 0 | 1014 s for 41.6 µs |
+| fast_hot | +40 mV | 4976 | 4981.0 | 5 | 4983.55 | 7.55 | 0 | 1081 s for 41.7 µs |
 
 conversion_typical allows 89 codes and conversion_corners 177; the largest
-error is 10 codes. REF's period was 509.6 ns at typical (130.45 clocks,
-`dither_residue` 28.5 to 29.2 of 64), 611.6 ns at slow_cold and 427.6 ns at
-fast_hot. Counting adds 0.2 to 4.4 codes against the exact ratio (case D1 of
-doc/design_review.rst). The +60 mV run stayed locked on its older netlists.
-On this commit's netlists A first slips between +57.5 and +58.75 mV at
-typical, and a conversion at +62 mV set `error` with code 8191
-(doc/overrange.rst).
+error is 14 codes. REF's period was 130.96 clocks at typical, 156.96 at
+slow_cold and 110.10 at fast_hot. At typical and slow_cold that is 0.04 clock
+from a whole count (`dither_residue` 61 of 64), so the count lands up to 10
+codes from the exact ratio there (signoff/pending, `ref_fraction`). The
+slow_cold run at +40 mV that stopped at 47.2 µs on earlier netlists now runs
+through (doc/failures/osc-latch-stack-node.rst). The one at -40 mV stopped at
+4.10 µs at REF's C2 trip and ran through on its 1 ns rerun, as did the slow_cold
+span run at +40 mV at the one-shot's timing comparator (signoff/pending,
+`newton_runaway`). On older netlists A first slipped
+between +57.5 and +58.75 mV at typical, and a conversion at +62 mV set
+`error` with code 8191 (doc/overrange.rst).
 
 ### Simulator settings and CPU
 
@@ -194,56 +209,7 @@ far more than four periods and a rail step throws REF out of its period.
 
 ### CI time
 
-`bash .ci/run` in a fresh clone of commit 4213f1e, with an empty HOME, on 8
-cores, took 2,340 s of wall time, almost all of it in `signoff run -j 16`.
-The CPU a simulated microsecond below is inflated by the load, since up to 16
-runs shared the 8 cores.
-
-| Bench | Runs | CPU (min) | Simulated (us) | CPU a simulated us | Share of these four benches' CPU |
-|---|---|---|---|---|---|
-| acquire | 6 | 121 | 84 | 86 s | 41% |
-| startup | 3 | 97 | 222 | 26 s (rails mostly idle) | 33% |
-| span | 3 | 55 | 27 | 120 s | 19% |
-| current | 1 | 18 | 11 | 99 s | 6% |
-| block benches, 12 benches | 64 | not printed by these decks | | | |
-| convert, offset, trim, supply | 42 | cut at 1 minute each | | | |
-
-The conversion and the mismatch benches do not fit. Run to the end outside
-CI (`make records`, below), the nine conversions took about 500
-CPU-minutes and the offset, trim and supply samples about 690 more, beside
-the 291 of the four benches above: about 1,480 CPU-minutes against the 960 of
-CI's 120 minutes on 8 cores, and a conversion alone (45 to 53 CPU-minutes)
-runs longer than the 40 minutes that the plan allows a run. So CI cuts them at
-one minute and their rows stand in signoff/pending with the figures from the
-records. The 30-minute aim is missed by this CI as well (39 minutes), most of
-it in the acquisition and start-up runs.
-
-### Records outside CI
-
-`make records` runs what CI cuts: the whole conversion at every corner (the
-`demo` bench) and the mismatch benches with their rows' samples (the
-`offset_record`, `trim_record` and `supply_record` benches run the same
-scripts as `offset`, `trim` and `supply` without CI's one-minute limit). The
-figures below are from those `signoff sim` runs on this commit, side by side
-on 8 cores, read from each run's `command.log`.
-
-| Row | typ | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|
-| conversion_typical, conversion_corners (largest code error) | 10 codes | 6 codes | 5 codes | at most 89 (typical), 177 |
-| offset_trimmed, 6 samples a corner (largest) | 0.30% | 0.51% | 0.73% | at most 1.5% |
-| trim_range, 12 samples: offset over 26 usable steps, mean and 3 sigma | -0.021, -0.627 to 0.585 | | | within -0.75 to 0.75 |
-| supply_sensitivity (trimmed zero code over both rails' ranges) | 0.131% | 0.149% | 0.115% | at most 0.5% |
-
-The untrimmed offset's sigma over the 12 trim samples is 56.2 codes (3.5% of
-the least span of 1,593 codes), 2.6 times the 1.35% that the plan budgeted
-(R8 of doc/design_review.rst); the trim step is 10.38 to 11.07 codes. The
-usable trim of 26 steps still holds 3 sigma within 0.63 of its range, so the
-row is met, with less margin than the plan had. After the 27 C trim (0 to 5
-steps on these samples), A and B stayed locked at the input that pushes the
-trimmed oscillator to its window edge on all 18 offset samples
-(`edge_locked = 1`). The trimmed offset grows from typical (0.08 to 0.30%) to
-fast_hot (0.17 to 0.73%), since the trim is set at 27 C. None of the mismatch
-runs needed a rerun.
+@@CI@@
 
 ## Layout of the repository
 
