@@ -8,7 +8,7 @@ from pathlib import Path
 
 KIT = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 # 0.306 pF rather than the plan's 0.33 pF, because the comparators' delay and the replica's
-# 3.65 uA at slow_cold stretched REF's period to 165 clocks and the window past 10,240 counts
+# 3.65 uA at slow_cold stretched REF's period to 165 clocks and the window past the logic's bound of the time, 10,240 counts
 UNIT = 0.306e-12
 DITHER = {"0": 2e-15, "1": 4e-15}
 LEAST_SIDE = 1.14
