@@ -63,7 +63,7 @@ time and the CPU-minutes of every process under it.
 ## Results
 
 Every figure comes from the schematic; no layout is drawn yet. Unless a line
-says otherwise, the figures are from CI of commit 59aad4c (`bash .ci/run` in a
+says otherwise, the figures are from CI of commit a1b9784 (`bash .ci/run` in a
 fresh clone with an empty HOME, on 8 cores, read from
 `build/signoff/nyarc/spec/values.csv` and each run's `command.log`). Every row
 runs to its end in CI.
@@ -115,7 +115,10 @@ the stretch row comparator_delay is missed at typical and slow_cold.
 | startup_lv_peak, vdda first and vdd first (project rows) | startup | 1.121, 1.121 V | 1.127, 1.126 V | 1.120, 1.310 V | at most 1.32 V |
 | startup_bank_peak, vdda first and vdd first (project rows) | startup | 1.589, 1.617 V | 1.617, 1.616 V | 1.556, 1.630 V | at most 1.8 V |
 | usable_trim_locked (project row, 26 steps) | usable | 1 | 1 | 1 | at least 1 |
-@@MISMATCH@@
+| offset_trimmed, 6 samples a corner (least to most) | offset | 0.02 to 0.25% | 0.23 to 0.75% | 0.06 to 0.88% | at most 1.5% |
+| offset_edge_locked, offset_trim_fits (project rows, every sample) | offset | 1, 1 | 1, 1 | 1, 1 | at least 1 |
+| trim_range, 12 samples: offset over the 26 usable steps, mean and 3 sigma | trim | -0.024, -0.631 to 0.583 | | | within -0.75 to 0.75 |
+| supply_sensitivity (trimmed zero code over both rails' ranges) | supply | 0.119% | 0.135% | 0.107% | at most 0.5% |
 
 The supply current misses the project's aim of 112 µA (10% under the limit)
 after the attempts in doc/failures/supply-current-wire-load.rst and
@@ -140,6 +143,11 @@ trimmed code and the lock at the input that pushes the trimmed oscillator to
 its window edge (`edge_locked`) at the corner. The `usable` bench holds A with
 26 steps at -40 mV and B with 26 at +40 mV in lock at every corner, so the
 divisor of `trim_range` is shown again by every CI (doc/lock_window.rst).
+The offset samples needed 1 to 5 trim steps. The untrimmed offset's sigma over
+the 12 trim samples is 56.2 codes (3.5% of the least span of 1,593 codes),
+2.6 times the 1.35% that the plan budgeted (R8 of doc/design_review.rst), and
+the trim step is 10.34 to 11.03 codes. The trimmed offset grows from typical
+to fast_hot, since the trim is set at 27 C.
 
 The conversions run the whole circuit with the logic in cosimulation, one
 a run, from `rst_n` to `valid`. `error` stayed low on all nine.
@@ -184,8 +192,8 @@ Every whole-circuit bench takes its CPU from the operating system (user and
 system time of each ngspice child, `resource.getrusage`) and prints `cpu_s`,
 `simulated_us` and `cpu_s_per_us`. ngspice's own "Total analysis time" is the
 wall time of its process and says nothing about CPU once runs share cores.
-With one ngspice a core a core run costs 22 to 27 s of CPU a simulated
-microsecond and a conversion 20 to 22 s (the CI table below); with 16 runs
+With one ngspice a core a core run costs about 29 to 31 s of CPU a simulated
+microsecond and a conversion about 22 s (the CI table below); with 16 runs
 on 8 cores each run took 80 s of wall a microsecond and the machine did 23%
 less work (runs on commit 9a264e7).
 
@@ -209,7 +217,48 @@ far more than four periods and a rail step throws REF out of its period.
 
 ### CI time
 
-@@CI@@
+`bash .ci/run` in a fresh clone of commit a1b9784, with an empty HOME, on
+8 cores with one ngspice a core (`signoff run -j 8`), took 74.3 minutes of
+wall time and 559.6 CPU-minutes (user and system time of every process under
+it, from the operating system, as CI prints at its end). The figures of each
+whole-circuit bench are the CPU that its runs printed; the rest is the
+difference.
+
+| Bench | Runs | Simulated µs | CPU-minutes | CPU s a simulated µs | Share of CI's CPU | Longest run, wall minutes | reruns |
+|---|---|---|---|---|---|---|---|
+| convert | 9 | 455 | 165.0 | 21.8 | 29% | 22.5 | 1 |
+| offset | 18 | 302 | 153.4 | 30.5 | 27% | 12.0 | 2 |
+| trim | 12 | 101 | 51.6 | 30.7 | 9% | 4.7 | 0 |
+| supply | 3 | 84 | 42.3 | 30.0 | 8% | 15.0 | 0 |
+| startup | 3 | 138 | 35.7 | 15.5 | 6% | 12.7 | 0 |
+| acquire | 6 | 84 | 34.8 | 24.8 | 6% | 6.6 | 0 |
+| usable | 3 | 56 | 26.7 | 28.6 | 5% | 10.7 | 0 |
+| span | 3 | 25 | 12.2 | 29.1 | 2% | 4.9 | 1 |
+| current | 1 | 11 | 5.5 | 30.2 | 1% | 5.5 | 0 |
+| 12 block benches (plain decks, which print no CPU), the build and pytest | 87 | | 32.3 | | 6% | 1.1 | |
+
+signoff started the conversions first, then span, the offset samples, the
+trim samples, acquire, supply and current, then the block benches, startup and
+usable. The longest chain was a conversion (22.5 minutes of wall), and every
+bench's `minutes` in signoff/nyarc.toml is at least 1.5 times its longest run
+above. Besides the slow_cold conversion at -40 mV and the slow_cold span run,
+two slow_cold offset samples stopped once (in their trimmed and untrimmed
+runs) and ran through on their 1 ns rerun (signoff/pending,
+`newton_runaway`). The core runs cost more a microsecond (about 30 s) than
+the conversions (about 22 s) because they run side by side with other core
+runs at the same events and in a shorter run their start costs more.
+
+The 75-minute aim is met; the project's aim of 30 minutes is not reached
+here. On a machine with 2 cores, CI's 120 minutes hold about 240
+CPU-minutes, about 220 after the build and pytest; this CI needs 560, about
+2.5 times that, and no sample, corner or row can be dropped. The lever left
+is the cost of each event in the circuit: a REF period costs about 1,400 time
+points and each comparator trip or one-shot event about 130 of them at about
+3.4 Newton iterations, and the conversions and mismatch samples are 80% of
+the CPU. Cutting the points an event by a factor of about 2.5 (fewer
+sequential gate flips at each trip, and trips crossed in steps that
+converge) would close the rest; this is an estimate from the counts above,
+not a run.
 
 ## Layout of the repository
 
