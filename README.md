@@ -154,15 +154,15 @@ a run, from `rst_n` to `valid`. `error` stayed low on all nine.
 
 | Corner | vin | Code | Ideal | Code error | Exact phase ratio over the window | Counting residue | reruns | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typ | -40 mV | 3205 | 3211.0 | 6 | 3203.58 | 1.42 | 0 | 1137 s for 49.4 µs |
-| typ | 0 | 4104 | 4096.0 | 8 | 4093.67 | 10.33 | 0 | 1088 s for 49.4 µs |
-| typ | +40 mV | 4986 | 4981.0 | 5 | 4983.79 | 2.21 | 0 | 1139 s for 49.4 µs |
-| slow_cold | -40 mV | 3197 | 3211.0 | 14 | 3206.17 | 9.17 | 1 | 85 s to the stop at 4.10 µs, then 1303 s for 59.1 µs at a 1 ns step |
-| slow_cold | 0 | 4090 | 4096.0 | 6 | 4092.61 | 2.61 | 0 | 1118 s for 59.1 µs |
-| slow_cold | +40 mV | 4981 | 4981.0 | 0 | 4978.92 | 2.08 | 0 | 1224 s for 59.1 µs |
-| fast_hot | -40 mV | 3207 | 3211.0 | 4 | 3204.55 | 2.45 | 0 | 1091 s for 41.7 µs |
-| fast_hot | 0 | 4096 | 4096.0 | 0 | 4094.03 | 1.97 | 0 | 1014 s for 41.6 µs |
-| fast_hot | +40 mV | 4976 | 4981.0 | 5 | 4983.55 | 7.55 | 0 | 1081 s for 41.7 µs |
+| typ | -40 mV | 3205 | 3211.0 | 6 | 3203.58 | 1.42 | 0 | 1088 s for 49.4 µs |
+| typ | 0 | 4104 | 4096.0 | 8 | 4093.67 | 10.33 | 0 | 991 s for 49.4 µs |
+| typ | +40 mV | 4986 | 4981.0 | 5 | 4983.79 | 2.21 | 0 | 1098 s for 49.4 µs |
+| slow_cold | -40 mV | 3197 | 3211.0 | 14 | 3206.17 | 9.17 | 1 | 83 s to the stop at 4.10 µs, then 1264 s for 59.1 µs at a 1 ns step |
+| slow_cold | 0 | 4090 | 4096.0 | 6 | 4092.61 | 2.61 | 0 | 1075 s for 59.1 µs |
+| slow_cold | +40 mV | 4981 | 4981.0 | 0 | 4978.92 | 2.08 | 0 | 1175 s for 59.1 µs |
+| fast_hot | -40 mV | 3207 | 3211.0 | 4 | 3204.55 | 2.45 | 0 | 995 s for 41.7 µs |
+| fast_hot | 0 | 4096 | 4096.0 | 0 | 4094.03 | 1.97 | 0 | 935 s for 41.6 µs |
+| fast_hot | +40 mV | 4976 | 4981.0 | 5 | 4983.55 | 7.55 | 0 | 1198 s for 41.7 µs |
 
 conversion_typical allows 89 codes and conversion_corners 177; the largest
 error is 14 codes. REF's period was 130.96 clocks at typical, 156.96 at
@@ -244,9 +244,8 @@ bench's `minutes` in signoff/nyarc.toml is at least 1.5 times its longest run
 above. Besides the slow_cold conversion at -40 mV and the slow_cold span run,
 two slow_cold offset samples stopped once (in their trimmed and untrimmed
 runs) and ran through on their 1 ns rerun (signoff/pending,
-`newton_runaway`). The core runs cost more a microsecond (about 30 s) than
-the conversions (about 22 s) because they run side by side with other core
-runs at the same events and in a shorter run their start costs more.
+`newton_runaway`). The core runs cost about 30 s a microsecond against about
+22 s for the conversions; why was not measured.
 
 The 75-minute aim is met; the project's aim of 30 minutes is not reached
 here. On a machine with 2 cores, CI's 120 minutes hold about 240
