@@ -243,8 +243,10 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-# CPU seconds and simulated microseconds of every ngspice run of this process, reruns included
+# CPU seconds and simulated microseconds of every ngspice run of this process, reruns included, and
+# the runs that needed a rerun
 CPU = {"seconds": 0.0, "simulated_us": 0.0}
+RERUNS = []
 
 
 def run_with_rerun(corner, name, write, told=""):
@@ -272,6 +274,8 @@ def run_with_rerun(corner, name, write, told=""):
         CPU["simulated_us"] += simulated
         print(f"  cpu {seconds:.1f} s for {simulated:.3f} us", flush=True)
         if done.returncode == 0 and not failed(text):
+            if step_ns == 1:
+                RERUNS.append(name)
             return label, step_ns == 1, text
         print(f"  ngspice stopped in {label}; see {log}", flush=True)
     raise RunError(f"ngspice failed in {name} and in its rerun with a 1 ns step")
@@ -285,8 +289,6 @@ def print_cpu():
     print(f"simulated_us = {CPU['simulated_us']:.3f}")
     print(f"cpu_s_per_us = {CPU['seconds'] / CPU['simulated_us']:.2f}")
 
-
-RERUNS = []
 
 
 @dataclass
@@ -342,11 +344,9 @@ def measure_segments(wave, vdd, segments, ends):
 
 def simulate(corner, name, segments, sign=0, temp=None, dither=False):
     """Run one deck of one or more segments and return the figures of each segment's last periods."""
-    label, rerun = run_with_rerun(
+    label = run_with_rerun(
         corner, name, lambda label, step_ns: deck(corner, label, segments, sign, temp, step_ns, dither),
-        f"{len(segments)} segments, sign {sign}, ")[:2]
-    if rerun:
-        RERUNS.append(name)
+        f"{len(segments)} segments, sign {sign}, ")[0]
     wave = measure.read_wrdata(corner.folder / f"{label}.txt", SIGNALS)
     results = measure_segments(wave, segments[0].rails(corner)[0], segments, segment_ends(segments, period_bound(corner)))
     for index, result in enumerate(results):

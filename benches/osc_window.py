@@ -12,7 +12,6 @@ import post  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/nyarc_ctrl.sv"
 NAMES = ("WINDOW_PERIODS", "TOTAL_MIN", "TOTAL_MAX")
-CLOCK_NS = 1e3 / 256
 
 
 class WindowError(Exception):
@@ -42,7 +41,7 @@ def logic_bounds(text):
 
 def window_clocks(period_ns, step_d0, step_d1, periods):
     """Clocks in a window of dithered REF periods: each dither bit is high in half of them."""
-    return periods * (period_ns / CLOCK_NS + (step_d0 + step_d1) / 2)
+    return periods * (period_ns / measure.CLOCK_NS + (step_d0 + step_d1) / 2)
 
 
 def margin_pct(clocks, low, high):

@@ -58,9 +58,7 @@ def main(corner):
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise core_run.RunError(f"usage: whole.py {'|'.join(BENCHES)}")
     name = sys.argv[1]
-    label, rerun, text = core_run.run_with_rerun(corner, name, lambda label, step_ns: deck(name, corner, step_ns))
-    if rerun:
-        core_run.RERUNS.append(name)
+    label, _, text = core_run.run_with_rerun(corner, name, lambda label, step_ns: deck(name, corner, step_ns))
     # as for a plain deck, any other ngspice error (a failed measure, say) voids the run
     errors = [line.strip() for line in text.split("\n") if re.match(r"\s*Error\b", line)]
     if errors:

@@ -62,6 +62,7 @@ def test_stopped_transient_is_rerun_at_1ns(tmp_path, monkeypatch):
     monkeypatch.setattr(core_run.subprocess, "run", fake_ngspice)
     label, rerun, text = core_run.run_with_rerun(corner, "convert", lambda label, step_ns: f"{label} {step_ns}n\n")
     assert (label, rerun, text) == ("convert_rerun", True, "simulated_us = 59\ncode = 4090\n")
+    assert core_run.RERUNS[-1] == "convert"
     assert (tmp_path / "convert_rerun.sp").read_text() == "convert_rerun 1n\n"
 
 
