@@ -325,6 +325,10 @@ nodes, the one-shot comparator's two diodes and the three oscillators'
 sink-bias diodes (``vbn``). Each of them is fed by an sg13_hv current source or
 pair from ``vdda`` and is rated 1.32 V.
 
+The start-up and lv-node figures below hold for rail ramps of 2 us or longer,
+which is what the startup bench runs; a much faster ``vdda`` ramp with ``vdd``
+already up lifts an lv node above its rating.
+
 ================================= ========= ========= ========= ==========
 Startup bench                     typ       slow_cold fast_hot  Limit
 ================================= ========= ========= ========= ==========

@@ -208,8 +208,10 @@ repeating on every conversion of a die, and both bits stay balanced over each
 window.
 
 In a noiseless testbench run, the code differs from the ideal ratio by up to
-7 codes, because the dither spreads the sampling phase pseudo-randomly rather
-than evenly. The division itself matches 8192 high/total within 1 code.
+about 10 codes where REF's period lies near a whole count of clocks (10.3 codes
+at typical and 0 V), because the dither spreads the sampling phase
+pseudo-randomly rather than evenly. The division itself matches 8192
+high/total within 1 code.
 
 Division
 --------

@@ -29,7 +29,7 @@ rppd resistors, cap_cmim units and mirrors against the 0.5 V reference.
 
 | Pin | Dir | Description |
 |---|---|---|
-| vdda, vdd, vss | supply | 3.3 V analog rail, 1.2 V core rail, ground; either rail may come up first |
+| vdda, vdd, vss | supply | 3.3 V analog rail, 1.2 V core rail, ground; either rail may come up first, each rail ramping from 0 over at least 2 us |
 | inp, inn | in | bridge outputs |
 | vref | in | 0.5 V reference |
 | trim[6:0] | in | trim[6] selects B (1) or A (0), trim[5:0] the steps |
@@ -118,7 +118,7 @@ the stretch row comparator_delay is missed at typical and slow_cold.
 | offset_trimmed, 6 samples a corner (least to most) | offset | 0.02 to 0.25% | 0.23 to 0.75% | 0.06 to 0.88% | at most 1.5% |
 | offset_edge_locked, offset_trim_fits (project rows, every sample) | offset | 1, 1 | 1, 1 | 1, 1 | at least 1 |
 | trim_range, 12 samples: offset over the 26 usable steps, mean and 3 sigma | trim | -0.024, -0.631 to 0.583 | | | within -0.75 to 0.75 |
-| supply_sensitivity (trimmed zero code over both rails' ranges) | supply | 0.119% | 0.135% | 0.107% | at most 0.5% |
+| supply_sensitivity (trimmed zero code over both rails' ranges, die without mismatch) | supply | 0.119% | 0.135% | 0.107% | at most 0.5% |
 
 The supply current misses the project's aim of 112 µA (10% under the limit)
 after the attempts in doc/failures/supply-current-wire-load.rst and
