@@ -209,9 +209,9 @@ window.
 
 In a noiseless testbench run, the code differs from the ideal ratio by up to
 about 10 codes where REF's period lies near a whole count of clocks (10.3 codes
-at typical and 0 V), because the dither spreads the sampling phase
-pseudo-randomly rather than evenly. The division itself matches 8192
-high/total within 1 code.
+at typical and 0 V in CI of commit a1b9784, README's conversion table),
+because the dither spreads the sampling phase pseudo-randomly rather than
+evenly. The division itself matches 8192 high/total within 1 code.
 
 Division
 --------
