@@ -3,8 +3,6 @@
 * rails
 vvdda vdda 0 {vdda}
 vvdd vdd 0 {vdd}
-; the bench's own buffers and ties have a rail of their own, so that vvdd measures the macro alone
-vvddb vddb 0 {vdd}
 
 * bridge, reference and trim pins
 xbr inp inn 0 bench_bridge vcm={vcm} vin={vin}

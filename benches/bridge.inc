@@ -41,10 +41,3 @@ vsrc s vss pwl(0 0 {ton} 0 {ton+1n} {vdd})
 rsrc s a 1k
 xbuf en a vdd vss sg13g2_buf_2
 .ends bench_en
-
-* Enable held high from the start, through the logic's output buffer
-.subckt bench_enable en vdd vss
-vsrc s vss {vdd}
-rsrc s a 1k
-xbuf en a vdd vss sg13g2_buf_2
-.ends bench_enable

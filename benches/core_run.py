@@ -172,7 +172,7 @@ def pwl(levels, ends, edge):
 def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
     """A deck of the analog core started at the lock point of its first segment, stepping its sources between segments.
 
-    With dither set, kit tie cells hold both dither bits high for the whole run, REF's longest period."""
+    With dither set, both dither bits are held high for the whole run, REF's longest period."""
     if not segments:
         raise RunError(f"{name}: a run needs at least one segment")
     if len({segment.rails(corner) for segment in segments}) != 1:
@@ -182,7 +182,7 @@ def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
     vdd, vdda = segments[0].rails(corner)
     vin = [segment.vin for segment in segments]
     first = segments[0]
-    tie = "sg13g2_tiehi" if dither else "sg13g2_tielo"
+    dither_level = vdd if dither else 0
     lines = [
         f"NYARC core run {name}",
         f".include {corner.header}",
@@ -193,8 +193,8 @@ def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
     if temp is not None:
         lines.append(f".temp {temp}")
 
-    # rails, the bench's own buffers on a rail of their own
-    lines += [f"vvdda vdda 0 {vdda}", f"vvdd vdd 0 {vdd}", f"vvddb vddb 0 {vdd}"]
+    # rails
+    lines += [f"vvdda vdda 0 {vdda}", f"vvdd vdd 0 {vdd}"]
 
     # bridge set for the first input, then stepped by series sources at its outputs
     steps_p = [(value - vin[0]) / 2 for value in vin]
@@ -215,10 +215,11 @@ def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
     lines += [
         "xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b",
         "+ nyarc_analog",
+        # the logic's pins: en held high from the start, both dither bits low or high
         f".include {ROOT / 'benches/loads.inc'}",
-        "xen en vddb 0 bench_enable",
-        f"xd0 dth0 vddb 0 {tie}",
-        f"xd1 dth1 vddb 0 {tie}",
+        f"ven sen 0 {vdd}",
+        f"vdth0 sdth0 0 {dither_level}",
+        f"vdth1 sdth1 0 {dither_level}",
         *initial_conditions(first.vin, sign, first.steps, vdd),
         ".control",
         "save " + " ".join(f"v({signal})" for signal in SIGNALS),

@@ -6,10 +6,11 @@ NYARC supply current
 .include analog.inc
 .include loads.inc
 
-* enable from the logic's buffer, dither off
-xen en vddb 0 bench_en ton=100n
-xd0 dth0 vddb 0 sg13g2_tielo
-xd1 dth1 vddb 0 sg13g2_tielo
+* enable from the logic rising at 100 ns with the bridges' 50 ps edge, dither off; these sources
+* are not vvdd, which feeds the macro alone
+ven sen 0 pwl(0 0 100n 0 100.05n {vdd})
+vdth0 sdth0 0 0
+vdth1 sdth1 0 0
 
 .control
 save v(ref) i(vvdda) i(vvdd)

@@ -341,7 +341,9 @@ moved to the 1.2 V side and the one-shot's banks stay on.
    * - F7
      - The current bench's vdd source also fed the bench's own buffers.
      - minor
-     - The bench's buffers and ties have a rail of their own (``vddb``).
+     - The bench drives ``en`` and the dither bits from sources of its own
+       through 1 kohm, as the logic's bridges do, and loads the outputs with
+       2 fF, so ``vvdd`` feeds the macro alone.
      - Row ``supply_current``.
    * - F8
      - At fast_hot the dither steps were 0.13 and 0.86 clock, because the

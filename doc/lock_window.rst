@@ -141,8 +141,9 @@ fastest oscillator and is toward the early edge for A and B alike, so dither
 matters only at the early edge. At the late edge it moves the slowed
 oscillator away from its limit.
 
-The check runs the core with no trim at +40 and -40 mV, with ``sg13g2_tiehi``
-cells holding both dither bits high (``dither=True`` in ``core_run.deck``).
+The check runs the core with no trim at +40 and -40 mV, with both dither bits
+held high through the logic's 1 kohm (``dither=True`` in ``core_run.deck``;
+the runs above had ``sg13g2_tiehi`` cells there).
 The rise is the early oscillator's rise after the REF edge that starts its
 pulse (REF's rise for A, its fall for B), in the last measured period. The
 runs without dither are the lock-point runs above at the same input, where the

@@ -349,4 +349,5 @@ loaded by 2 fF, and drive ``en`` and ``dither`` through 1 kohm. Kit buffers in
 these places added 28 MOS and a sequential edge to every event, about a tenth
 of a conversion's CPU. Without them the conversion at typical and 0 mV gave an
 exact phase code of 4093.598 against 4093.596 and a REF period of 509.518 ns
-against 509.520 ns.
+against 509.520 ns. The core runs and the current bench load and drive these
+pins the same way (``benches/loads.inc``).

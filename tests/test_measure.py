@@ -364,12 +364,15 @@ def test_lag_drift_of_a_stopped_oscillator():
     assert core_run.lag_drift(stopped, VDD, 10) == math.inf
 
 
-def test_deck_ties_dither_low_or_high():
+def test_deck_holds_dither_low_or_high():
     low = core_run.deck(CORNER, "low", [core_run.Segment()])
     high = core_run.deck(CORNER, "high", [core_run.Segment(0.04)], dither=True)
-    assert "xd0 dth0 vddb 0 sg13g2_tielo" in low and "xd1 dth1 vddb 0 sg13g2_tielo" in low
-    assert "xd0 dth0 vddb 0 sg13g2_tiehi" in high and "xd1 dth1 vddb 0 sg13g2_tiehi" in high
-    assert "tielo" not in high
+    assert "vdth0 sdth0 0 0\n" in low and "vdth1 sdth1 0 0\n" in low
+    assert "vdth0 sdth0 0 1.2\n" in high and "vdth1 sdth1 0 1.2\n" in high
+    assert "ven sen 0 1.2\n" in low and "ven sen 0 1.2\n" in high
+    # the logic's pins, with no kit cell and no bench rail
+    for text in (low, high):
+        assert "benches/loads.inc" in text and "sg13g2" not in text and "vddb" not in text
 
 
 def printed(capsys):
@@ -397,7 +400,7 @@ def test_deck_steps_input_and_trim_between_segments():
     end = core_run.segment_ends([core_run.Segment()], core_run.PERIOD_BOUND_US["typ"])[0]
     assert f"vinp inp bridgep pwl(0 0 {end:.6g} 0 {end + 1e-8:.6g} -0.02)" in text
     assert f"vinn bridgen inn pwl(0 0 {end:.6g} 0 {end + 1e-8:.6g} -0.02)" in text
-    assert "vvdda vdda 0 3.6" in text and "vvdd vdd 0 1.08" in text and "vvddb vddb 0 1.08" in text
+    assert "vvdda vdda 0 3.6" in text and "vvdd vdd 0 1.08" in text and "ven sen 0 1.08" in text
     # 5 then 6 steps: bit 0 falls, bits 1 and 2 are high, driven at the run's rail; trim6 selects B
     assert f"v0 s0 0 pwl(0 1.08 {end:.6g} 1.08 {end + 1e-9:.6g} 0)" in text
     assert f"v1 s1 0 pwl(0 0 {end:.6g} 0 {end + 1e-9:.6g} 1.08)" in text

@@ -182,7 +182,10 @@ between +57.5 and +58.75 mV at typical, and a conversion at +62 mV set
 The analog macro is 334 MOS: bias 40, transconductor 46, trim 19, one-shot 60,
 REF, A and B 43 each with REF's 16 dither switches in the array, phase latch
 24. The logic's bridges sample the macro's outputs directly, each loaded by
-2 fF, and drive `en` and the dither bits through 1 kOhm. CPU follows the count
+2 fF, and drive `en` and the dither bits through 1 kOhm; the benches without
+the logic load and drive these pins the same way (benches/loads.inc), with no
+kit cell, which saved about 15% of a core run's CPU against the kit buffers and
+tie cells used before (doc/failures/ci-time.rst). CPU follows the count
 of MOS evaluations (about 8 us a device and Newton iteration), not the count
 of unknowns. A REF period costs about 1,400 accepted time points and 27% more
 rejected ones, at about 3.4 Newton iterations a point, and each comparator
@@ -245,10 +248,17 @@ above. Besides the slow_cold conversion at -40 mV and the slow_cold span run,
 two slow_cold offset samples stopped once (in their trimmed and untrimmed
 runs) and ran through on their 1 ns rerun (signoff/pending,
 `newton_runaway`). The core runs cost about 30 s a microsecond against about
-22 s for the conversions; why was not measured.
+22 s for the conversions; in that CI the core runs still loaded the macro's
+pins with kit buffers and tie cells, about 15% of a core run's CPU
+(doc/failures/ci-time.rst).
 
-The 75-minute aim is met; the project's aim of 30 minutes is not reached
-here. On a machine with 2 cores, CI's 120 minutes hold about 240
+On the machine of CI of commit 628a3a9 (8 cores, about half the work a
+CPU-second) the same CI took 163.1 minutes of wall time and 1224.6
+CPU-minutes, over CI's 120 minutes (signoff/pending, `ci_time`;
+doc/failures/ci-time.rst, which also lists the simulator settings tried).
+
+The 75-minute aim is met on the first machine; the project's aim of 30
+minutes is not reached. On a machine with 2 cores, CI's 120 minutes hold about 240
 CPU-minutes, about 220 after the build and pytest; this CI needs 560, about
 2.5 times that, and no sample, corner or row can be dropped. The lever left
 is the cost of each event in the circuit: a REF period costs about 1,400 time
