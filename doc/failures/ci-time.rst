@@ -81,6 +81,19 @@ run at typical and -40 mV this took 48,836 iterations on 334 MOS against
 52,818 on 362, 15% fewer MOS evaluations, with codes of 3203.407 and 4983.908
 against 3203.346 and 4983.801 (span 1780.50 against 1780.46).
 
+CI of commit 556d925, with this change, took 166.6 minutes and 1263.8
+CPU-minutes on the same machine. Its nine conversions, whose decks did not
+change, took 434 CPU-minutes against 394, so the machine ran about 10% slower
+than in the CI before; the offset samples cost 63.7 s a simulated microsecond
+against about 65. Seven runs stopped at a Newton runaway and ran through on
+their 1 ns rerun, against four before (signoff/pending, ``newton_runaway``):
+the changed loads moved the step sequences, and where the runaway strikes moves
+with them. At the precision that the README gives, the core runs' figures
+moved by 0.01 percentage point or less (supply_sensitivity 0.121% at typical
+against 0.119%, 0.130% at slow_cold against 0.135%; the largest
+offset_trimmed 0.87% against 0.88%), and span, trim_range and the trim steps
+did not move.
+
 That leaves CI about 30% over on this machine. The lever left is the
 circuit's cost an event: fewer sequential fast stages in the one-shot's pulse
 start and in the latches, and fewer MOS that switch at each edge. It is not

@@ -115,10 +115,10 @@ the stretch row comparator_delay is missed at typical and slow_cold.
 | startup_lv_peak, vdda first and vdd first (project rows) | startup | 1.121, 1.121 V | 1.127, 1.126 V | 1.120, 1.310 V | at most 1.32 V |
 | startup_bank_peak, vdda first and vdd first (project rows) | startup | 1.589, 1.617 V | 1.617, 1.616 V | 1.556, 1.630 V | at most 1.8 V |
 | usable_trim_locked (project row, 26 steps) | usable | 1 | 1 | 1 | at least 1 |
-| offset_trimmed, 6 samples a corner (least to most) | offset | 0.02 to 0.25% | 0.23 to 0.75% | 0.06 to 0.88% | at most 1.5% |
+| offset_trimmed, 6 samples a corner (least to most; CI of commit 556d925) | offset | 0.02 to 0.24% | 0.24 to 0.74% | 0.06 to 0.87% | at most 1.5% |
 | offset_edge_locked, offset_trim_fits (project rows, every sample) | offset | 1, 1 | 1, 1 | 1, 1 | at least 1 |
 | trim_range, 12 samples: offset over the 26 usable steps, mean and 3 sigma | trim | -0.024, -0.631 to 0.583 | | | within -0.75 to 0.75 |
-| supply_sensitivity (trimmed zero code over both rails' ranges, die without mismatch) | supply | 0.119% | 0.135% | 0.107% | at most 0.5% |
+| supply_sensitivity (trimmed zero code over both rails' ranges, die without mismatch; CI of commit 556d925) | supply | 0.121% | 0.130% | 0.107% | at most 0.5% |
 
 The supply current misses the project's aim of 112 µA (10% under the limit)
 after the attempts in doc/failures/supply-current-wire-load.rst and
@@ -254,8 +254,13 @@ pins with kit buffers and tie cells, about 15% of a core run's CPU
 
 On the machine of CI of commit 628a3a9 (8 cores, about half the work a
 CPU-second) the same CI took 163.1 minutes of wall time and 1224.6
-CPU-minutes, over CI's 120 minutes (signoff/pending, `ci_time`;
-doc/failures/ci-time.rst, which also lists the simulator settings tried).
+CPU-minutes, over CI's 120 minutes. CI of commit 556d925, whose core runs
+load the macro's pins as the logic does, took 166.6 minutes and 1263.8
+CPU-minutes there: its nine conversions, the same decks, took 434 CPU-minutes
+against 394, so the machine ran about 10% slower that time, and seven runs
+needed their 1 ns rerun against four (signoff/pending, `ci_time` and
+`newton_runaway`; doc/failures/ci-time.rst, which also lists the simulator
+settings tried).
 
 The 75-minute aim is met on the first machine; the project's aim of 30
 minutes is not reached. On a machine with 2 cores, CI's 120 minutes hold about 240
