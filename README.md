@@ -260,7 +260,21 @@ CPU-minutes there: its nine conversions, the same decks, took 434 CPU-minutes
 against 394, so the machine ran about 10% slower that time, and seven runs
 needed their 1 ns rerun against four (signoff/pending, `ci_time` and
 `newton_runaway`; doc/failures/ci-time.rst, which also lists the simulator
-settings tried).
+settings tried). Its whole-circuit benches, from the CPU that each run printed
+(longest run: the first to the last file of its folder):
+
+| Bench | Runs | Simulated µs | CPU-minutes | CPU s a simulated µs | Share of CI's CPU | Longest run, wall minutes | reruns |
+|---|---|---|---|---|---|---|---|
+| convert | 9 | 455 | 434.2 | 57.3 | 34% | 60.9 | 1 |
+| offset | 18 | 305 | 323.6 | 63.7 | 26% | 25.6 | 2 |
+| trim | 12 | 108 | 112.8 | 62.7 | 9% | 18.1 | 1 |
+| acquire | 6 | 84 | 79.6 | 56.9 | 6% | 14.7 | 0 |
+| supply | 3 | 87 | 77.7 | 53.7 | 6% | 28.7 | 1 |
+| startup | 3 | 138 | 76.6 | 33.3 | 6% | 27.4 | 0 |
+| usable | 3 | 59 | 53.4 | 54.5 | 4% | 20.2 | 1 |
+| span | 3 | 26 | 27.4 | 63.0 | 2% | 12.0 | 1 |
+| current | 1 | 11 | 9.5 | 51.9 | 1% | 9.6 | 0 |
+| block benches, the build and pytest | | | 68.9 | | 5% | | |
 
 The 75-minute aim is met on the first machine; the project's aim of 30
 minutes is not reached. On a machine with 2 cores, CI's 120 minutes hold about 240
