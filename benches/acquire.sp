@@ -26,6 +26,7 @@ rdth1 dthl dth1 1k
 save v(ref) v(phase) v(out_a) v(out_b) v(en)
 * 14 us leave about 21 REF periods after en at slow_cold (611 ns), and the measure needs 4 settled
 * periods at the end, so a lock later than about 17 periods fails the bench instead of passing.
+* benches/whole.py shortens the stop at the faster corners to as many of their periods.
 tran 0.1n 14u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us

@@ -25,15 +25,18 @@ USABLE_STEPS = 26
 # A segment of a run lets REF settle for at least SETTLE_PERIODS of its own periods and then
 # measures the next PERIODS. From the computed lock point the per-period code comes within 0.5 code
 # of its final value after 4 periods at every corner, and moves by under 0.1 code a period after that
-# (span runs of CI at commit 1216323).
+# (span runs of CI at commit 1216323). Two measured periods in place of three moved the codes of the
+# span, trimmed, edge and rail runs of CI at commit 556d925 by at most 0.15 code and no lock decision
+# (those runs' waveforms cut at six bounds); a third settling period in place of the fourth left six
+# more edge runs drifting past SETTLED_DRIFT_NS, so it would cost more long runs than it saves.
 SETTLE_PERIODS = 4
-PERIODS = 3
+PERIODS = 2
 
 # REF's longest period in a core run at each corner's process, with room for mismatch and the rails.
 # With dither low REF measured 510.6 ns at typ, 611.7 ns at slow_cold and 429.5 ns at fast_hot, its
 # mismatch sigma is under 0.8% (osc bench), and the trim's 27 C runs gave 606 to 616 ns on ss and
 # 411 ns on ff (trim and offset benches, 2 samples each). A first segment lasts SETTLE_PERIODS +
-# PERIODS bounds, and REF's first rise comes a quarter period in, so a period of up to 0.965 of the
+# PERIODS bounds, and REF's first rise comes a quarter period in, so a period of up to 0.96 of the
 # bound still leaves four whole periods to settle. A later segment starts at any phase of REF and
 # lasts one bound more.
 PERIOD_BOUND_US = {"typ": 0.56, "slow_cold": 0.66, "fast_hot": 0.47}
@@ -356,14 +359,18 @@ def simulate(corner, name, segments, sign=0, temp=None, dither=False):
     return results
 
 
-def holds_lock(corner, name, segment, sign=0, dither=False):
-    """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a single run can't tell."""
-    run = simulate(corner, name, [segment], sign, dither=dither)[-1]
-    drift = run.drift_ns if run.locked else math.inf
-    if SETTLED_DRIFT_NS < drift < DRIFTING_NS:
-        runs = simulate(corner, f"{name}_long", [segment, Segment(segment.vin, segment.steps, segment.vdd, segment.vdda)],
-                        sign, dither=dither)
-        drift = runs[-1].drift_ns if all(run.locked for run in runs) else math.inf
+def holds_lock(corner, name, segment, sign=0, dither=False, long_first=False):
+    """Whether A and B stay locked with no lag drift, judged on a run of twice the length when a single run can't tell.
+
+    With long_first the run of twice the length is made at once, for a case that a single run never told."""
+    if not long_first:
+        run = simulate(corner, name, [segment], sign, dither=dither)[-1]
+        drift = run.drift_ns if run.locked else math.inf
+        if not SETTLED_DRIFT_NS < drift < DRIFTING_NS:
+            return drift <= SETTLED_DRIFT_NS
+    runs = simulate(corner, f"{name}_long", [segment, Segment(segment.vin, segment.steps, segment.vdd, segment.vdda)],
+                    sign, dither=dither)
+    drift = runs[-1].drift_ns if all(run.locked for run in runs) else math.inf
     return drift <= SETTLED_DRIFT_NS
 
 

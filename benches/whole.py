@@ -19,6 +19,11 @@ import post  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = {name: post.BENCHES[name] for name in ("convert", "acquire", "current", "startup")}
 STEP = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)2n\s*$")
+STOP = re.compile(r"^(tran\s+\S+\s+)(\d+(?:\.\d+)?)u(\s.*)$")
+
+# The acquisition deck's stop is written for slow_cold, where REF is slowest. Other corners stop
+# after as many of their own REF periods, by the ratio of the period bounds.
+STOP_CORNER = {"acquire": "slow_cold"}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAMETERS = ("VDD", "VDDA", "VCM", "VIN")
 
@@ -38,6 +43,15 @@ def inlined(path):
     return lines
 
 
+def scaled_stop(line, corner, written_for):
+    """A transient line whose stop, written for one corner, is scaled to this corner's REF period bound."""
+    found = STOP.match(line)
+    if not found:
+        raise core_run.RunError(f"cannot scale the stop of '{line}': give it in microseconds")
+    stop = float(found.group(2)) * core_run.period_bound(corner) / core_run.PERIOD_BOUND_US[written_for]
+    return f"{found.group(1)}{stop:.4g}u{found.group(3)}"
+
+
 def deck(name, corner, step_ns):
     """The bench's deck with signoff's header, cells and parameters, at a maximum step of step_ns."""
     body = inlined(ROOT / "benches" / f"{name}.sp")
@@ -46,6 +60,8 @@ def deck(name, corner, step_ns):
         raise core_run.RunError(f"benches/{name}.sp: every transient must be a line 'tran ... 2n'")
     for index in steps:
         body[index] = STEP.sub(rf"\g<1>{step_ns}n", body[index])
+        if name in STOP_CORNER:
+            body[index] = scaled_stop(body[index], corner, STOP_CORNER[name])
     parameters = [f".param {key.lower()}={os.environ[f'SIGNOFF_{key}']}" for key in PARAMETERS
                   if f"SIGNOFF_{key}" in os.environ]
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]

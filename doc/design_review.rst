@@ -544,7 +544,7 @@ landed commit's CI run and runs of one to sixteen ngspice side by side.
        child), one ngspice a core (``-j`` of the core count), the conversions
        and mismatch benches listed first, and no bench cut: each bench's
        ``minutes`` is at least 1.5 times its wall time at 8 side by side.
-       Core runs last seven of their corner's longest REF period.
+       Core runs last six of their corner's longest REF period.
      - Every row's bench runs to its end in CI; every whole-circuit bench
        prints ``cpu_s``, ``simulated_us`` and ``cpu_s_per_us``; CI prints its
        total CPU-minutes; the README's CI table.

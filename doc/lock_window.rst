@@ -22,9 +22,9 @@ Judging lock near the edge
 
 Every figure below comes from lock-point core runs (``core_run.simulate``),
 which start REF, A and B at their computed lock point and ran 6 us, five REF
-periods to settle and five to measure. (Core runs now last seven of the corner's
-longest REF period, 3.92 us at typ, 4.55 us at slow_cold and 3.29 us at
-fast_hot: four to settle and three to measure. The figures below were not
+periods to settle and five to measure. (Core runs now last six of the corner's
+longest REF period, 3.36 us at typ, 3.96 us at slow_cold and 2.82 us at
+fast_hot: four to settle and two to measure. The figures below were not
 rerun with that length.) Near the late edge, the count of rises
 that ``locked`` makes is not enough. An oscillator just past the edge falls
 behind REF by a few ns a period and needs over a hundred periods to lose a
@@ -35,8 +35,9 @@ Each core run therefore also prints the lag drift, which is how far A's and
 B's mean periods over the measured periods differ from REF's.
 ``core_run.holds_lock`` takes a run as held when it is locked and its drift is
 at most 0.05 ns a period. A drift between 0.05 and 1 ns a period is judged on
-a second run of twice the length at the same trim (two segments of seven periods),
-whose last three periods must then drift by at most 0.05 ns. Inside the window
+a second run of twice the length at the same trim (two segments, of six and
+seven of the corner's longest REF period), whose last two periods must then
+drift by at most 0.05 ns. Inside the window
 the lag settles by a factor of about 0.3 to 0.6 a period and the drift is
 under 0.02 ns. One step past the edge it is about 2 ns a period.
 
@@ -189,7 +190,9 @@ Checking the range and the dither edge
 
 The ``usable`` bench (``benches/usable.py``) runs ``holds_lock`` twice at
 every corner in CI: A with ``USABLE_STEPS`` of trim at -40 mV and B with the
-same trim at +40 mV. Its figure ``usable_held`` feeds the project row
+same trim at +40 mV. A's single run drifted by 0.08 to 0.25 ns a period at
+every corner in CI of commit 556d925, so A takes the run of twice the length
+at once. Its figure ``usable_held`` feeds the project row
 ``usable_trim_locked``, so a change that shrinks the lock window fails CI
 instead of leaving the trim bench's divisor too large. Since signoff's benches
 share no results, the trim bench reads the same constant.

@@ -392,7 +392,7 @@ def test_run_length_follows_the_corner_and_temperature():
     assert core_run.period_bound(fast) == core_run.PERIOD_BOUND_US["fast_hot"] < core_run.period_bound(CORNER)
     assert core_run.period_bound(SimpleNamespace(name="other", temp=27)) == max(core_run.PERIOD_BOUND_US.values())
     ends = core_run.segment_ends([core_run.Segment(), core_run.Segment(settle=1)], 0.5)
-    assert ends == pytest.approx([3.5e-6, 6.0e-6])
+    assert ends == pytest.approx([3.0e-6, 5.0e-6])
 
 
 def test_deck_steps_input_and_trim_between_segments():
@@ -418,7 +418,7 @@ def test_segments_measured_apart_and_a_slow_ref_fails():
     results = core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 14e-6])
     assert [result.code for result in results] == pytest.approx([0.3 * 8192] * 2, abs=1)
     assert all(result.locked for result in results)
-    with pytest.raises(core_run.RunError, match="segment 2: REF settled for 0.00"):
+    with pytest.raises(core_run.RunError, match="segment 2: REF settled for 1.00"):
         core_run.measure_segments(wave(0.3), VDD, segments, [7e-6, 9e-6])
 
 
@@ -434,7 +434,7 @@ def ref_only(period, first, count=12):
 def test_a_slow_ref_fails_its_settling_check():
     bound = 0.5
     end = core_run.segment_ends([core_run.Segment()], bound)
-    for share, fits in ((0.9, True), (0.96, True), (1.1, False)):
+    for share, fits in ((0.9, True), (0.95, True), (0.97, False), (1.1, False)):
         period = share * bound * 1e-6
         run = ref_only(period, 0.25 * period)
         if fits:
@@ -477,6 +477,13 @@ def test_holds_lock_reruns_a_small_drift_at_twice_the_length(monkeypatch):
         assert core_run.holds_lock(None, "edge", core_run.Segment(-0.04, 26), sign=0) == expected
         assert len(calls) == runs
     assert calls[1] == ("edge_long", 2, 26)
+
+    # the long run alone, whatever the drift
+    for drifts, expected in (([0.02], True), ([0.2], False), ([3.0], False)):
+        calls.clear()
+        monkeypatch.setattr(core_run, "simulate", fake(drifts))
+        assert core_run.holds_lock(None, "edge", core_run.Segment(-0.04, 26), sign=0, long_first=True) == expected
+        assert calls == [("edge_long", 2, 26)]
 
 
 def test_trim_at_27_rejects_a_die_beyond_the_usable_range(monkeypatch, capsys):

@@ -37,6 +37,19 @@ def test_convert_deck_rerun_has_a_1ns_step(environment):
     assert [line for line in lines if line.startswith("tran ")] == ["tran 0.1n 70u 0 1n"]
 
 
+def test_acquire_deck_stops_after_as_many_ref_periods(environment):
+    stops = {}
+    for name in ("slow_cold", "typ", "fast_hot"):
+        corner = SimpleNamespace(name=name, header=CORNER.header, netlist=CORNER.netlist)
+        lines = whole.deck("acquire", corner, 2).split("\n")
+        stops[name] = [line for line in lines if line.startswith("tran ")]
+    assert stops == {"slow_cold": ["tran 0.1n 14u 0 2n"], "typ": ["tran 0.1n 11.88u 0 2n"], "fast_hot": ["tran 0.1n 9.97u 0 2n"]}
+    corner = SimpleNamespace(name="typ", header=CORNER.header, netlist=CORNER.netlist)
+    assert [line for line in whole.deck("acquire", corner, 1).split("\n") if line.startswith("tran ")] == ["tran 0.1n 11.88u 0 1n"]
+    with pytest.raises(core_run.RunError, match="in microseconds"):
+        whole.scaled_stop("tran 0.1n 14000n 0 2n", corner, "slow_cold")
+
+
 @pytest.mark.parametrize("deck, message", [
     ("title\n.control\ntran 1n 1u 0 2n\ntran 1n 2u 0 1n\n.endc\n", "every transient"),
     ("title\n.control\nprint v(a)\n.endc\n", "every transient"),

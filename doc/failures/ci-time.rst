@@ -94,7 +94,60 @@ against 0.119%, 0.130% at slow_cold against 0.135%; the largest
 offset_trimmed 0.87% against 0.88%), and span, trim_range and the trim steps
 did not move.
 
-That leaves CI about 30% over on this machine. The lever left is the
-circuit's cost an event: fewer sequential fast stages in the one-shot's pulse
-start and in the latches, and fewer MOS that switch at each edge. It is not
-made, and the overrun stands in signoff/pending (``ci_time``).
+That left CI about 30% over on this machine.
+
+Second round
+------------
+
+The same 1.2 us deck (the first 1.2 us of the span run at typ and -40 mV,
+netlist of commit 556d925) took 86.5 s of user time once and 58.5 s half an
+hour later, alone on the machine both times, so the host's speed moves by up
+to 1.5 times and a CI's length with it. The attempts below are compared by
+their transient iterations, 15,226 for that deck (3,213 accepted and 1,190
+rejected points).
+
+* ``.option maxord=3`` and ``maxord=4``: the same iterations.
+* ``trtol=5``: 16,655. ``trtol=10``: 14,297, 2% less CPU.
+* ``abstol=1e-10``: 15,334. ``vntol=1e-5``: 14,983. Both: 14,743.
+* ``chgtol=2e-15``: 13,739, 7% less CPU. ``chgtol=3e-15`` stopped with
+  timestep too small at 1.06 us, at typ.
+* ``method=trap``: 12,270, 17% less CPU, and 12,003 with ``xmu=0.45``. On the
+  whole span runs with ``xmu=0.45`` the codes at typ and slow_cold came within
+  0.3 code of gear's, but at fast_hot the phase latch missed set and clear
+  pulses at -40 mV (per-period codes 4841, 4381, 3204 and later 4845, against
+  3204 with gear) and the +40 mV run stopped at 2.05 us.
+* 1 fF wire loads on every series-stack node of the latches and gates: 15,682.
+  With 1 fF on every logic node of the one-shot and the phase latch as well:
+  15,705.
+* The phase latch's delay-node pull-ups at 0.15/2 um in place of 0.3/0.13 um:
+  15,105.
+* The phase latch taken out of the netlist, as a measure of its cost and not
+  as a circuit: 13,797 iterations on 310 MOS, 16% fewer MOS evaluations.
+
+One microsecond of steady lock saved node by node, with each accepted step
+assigned to the block of its fastest-moving node, puts 21% of a REF period's
+points in the one-shot's logic, 14% in the phase latch, 20% in the three
+oscillators' latches and most of the rest in the comparators. A period holds
+eight bursts of 115 to 130 points, each 3.6 to 5.9 ns long, and stack nodes
+snapping in 2 to 5 ps steps set the shortest steps.
+
+Two bench measures were tried on the waveforms of CI of commit 556d925 and not
+made. A third settling period in place of the fourth left six more of the 18
+edge runs drifting past 0.05 ns a period, so they would need their long run.
+A geometric fit of the lag increments, to tell a settling lag from a slipping
+one in five periods, was thrown by noise of about 0.002 ns in B's lag, so 13
+of 67 runs would still have needed a long run.
+
+What is made: core runs measure two periods in place of three (six bounds for
+a first segment and seven for a later one, in place of seven and eight), the
+acquisition runs stop after the same count of REF periods at every corner, and
+the usable bench's check of A takes its long run at once. On the waveforms of
+CI of commit 556d925 the codes moved by at most 0.15 code and no lock decision
+changed (README, Simulator settings and CPU). These cut about 13% of the core
+runs' simulated time and 15% of the acquisition's, about 7% of CI's CPU.
+
+The lever left is the circuit's cost a REF period. Taking the phase latch out
+of the analog macro and into the logic, which receives A and B already, would
+save about 16% of every whole-circuit run. It changes the architecture, so it
+needs its own review and is not made. The overrun stands in signoff/pending
+(``ci_time``).

@@ -210,13 +210,20 @@ lost lock at -40 mV: an injection-locked loop reads the integration's charge
 error as detuning. With `xtrtol=7` in place of its default of 1, one whole
 conversion at typical and 0 V moved its exact phase ratio by 0.05 code.
 CPU is therefore saved by fewer events and fewer sequential stages an event,
-and by shorter runs: core runs last seven of their corner's longest REF period
-(3.92 us at typ, 4.55 us at slow_cold, 3.29 us at fast_hot), four to settle
-from the computed lock point and three to measure, and they check that REF
-fitted those periods. Runs are folded into one transient only where the lock
-settles fast enough after the step (doc/failures/bench-folding.rst): the
-untrimmed and 16-step codes share a run, while a full-scale input step needs
-far more than four periods and a rail step throws REF out of its period.
+and by shorter runs. Core runs last six of their corner's longest REF period
+(3.36 us at typ, 3.96 us at slow_cold, 2.82 us at fast_hot), four to settle
+from the computed lock point and two to measure, and they check that REF
+fitted those periods. Cut to that length, the span, trimmed, edge and rail runs
+of CI of commit 556d925 (three measured periods) moved by at most 0.15 code
+and changed no lock decision, and the span bench at typical gave 1780.57 codes
+against 1780.49 (`signoff sim`, 440 s of CPU against 481). The acquisition
+runs stop after as many REF periods at every corner as their 14 us give at
+slow_cold (11.9 us at typ, 10.0 us at fast_hot). The usable bench's check of A,
+which a single run never settled, takes its run of twice the length at once.
+Runs are folded into one transient only where the lock settles fast enough
+after the step (doc/failures/bench-folding.rst): the untrimmed and 16-step
+codes share a run, while a full-scale input step needs far more than four
+periods and a rail step throws REF out of its period.
 
 ### CI time
 
