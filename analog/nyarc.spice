@@ -1,7 +1,7 @@
 * NYARC analog top
 
 .subckt nyarc_analog vdda vdd vss inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ en dth0 dth1 ref phase out_a out_b
++ en dth0 dth1 ref out_a out_b
 
 * bias, with its op-amp loop closed here
 xbias vdda vdd vss vref vbp vbp vbpc vt vddok nyarc_bias
@@ -17,9 +17,6 @@ xos vdda vdd vss vbp vbpc vt en vddok ref cua cub inja injb nyarc_oneshot
 
 * oscillators and capacitor array
 xcore vdda vdd vss vbp vbpc vt en ir ia ib inja injb cua cub dth0 dth1 ref out_a out_b nyarc_core
-
-* phase latch
-xphase vdd vss en out_a out_b phase nyarc_phase
 
 * wire loads of the bias lines across the macro
 xwbp vbp vss cparasitic c=40f

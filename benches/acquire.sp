@@ -13,7 +13,7 @@ vstart starts 0 pwl(0 0 400n 0 401n {vdd})
 rstart starts start 1k
 
 * logic drives en; dither held off so that each period's code is steady
-xlogic vdd 0 rst_n start ref phase out_a out_b en ldth0 ldth1 valid busy error
+xlogic vdd 0 rst_n start ref out_a out_b en ldth0 ldth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
 * Hold dither low through the logic's 1 kohm output, not with kit tie cells. With tie cells the
@@ -23,12 +23,12 @@ rdth0 dthl dth0 1k
 rdth1 dthl dth1 1k
 
 .control
-save v(ref) v(phase) v(out_a) v(out_b) v(en)
+save v(ref) v(out_a) v(out_b) v(en)
 * 14 us leave about 21 REF periods after en at slow_cold (611 ns), and the measure needs 4 settled
 * periods at the end, so a lock later than about 17 periods fails the bench instead of passing.
 * benches/whole.py shortens the stop at the faster corners to as many of their periods.
 tran 0.1n 14u 0 2n
 let simulated_us = time[length(time) - 1] * 1e6
 print simulated_us
-wrdata acquire.txt v(ref) v(phase) v(out_a) v(out_b) v(en)
+wrdata acquire.txt v(ref) v(out_a) v(out_b) v(en)
 .endc

@@ -10,5 +10,5 @@ xref vref 0 bench_vref
 xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim sign={tsign} steps={tsteps} later={tlater} tswitch={tswitch}
 
 * the macro's analog part
-xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b
+xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref out_a out_b
 + nyarc_analog

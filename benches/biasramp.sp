@@ -17,7 +17,7 @@ xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim
 ren en 0 1k
 rdth0 dth0 0 1k
 rdth1 dth1 0 1k
-xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b
+xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref out_a out_b
 + nyarc_analog
 
 * unit probe

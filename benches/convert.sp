@@ -17,11 +17,11 @@ vpvin pvin 0 {vin}
 vpvdd pvdd 0 {vdd}
 
 * conversion logic in cosimulation
-xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
+xlogic vdd 0 rst_n start ref out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
 .control
-save v(pvin) v(pvdd) v(ref) v(phase) v(en) v(valid) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
+save v(pvin) v(pvdd) v(ref) v(out_a) v(out_b) v(en) v(valid) v(error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) v(code12)
 
 * run until valid, then 30 ns more for the code to be read
 stop when v(valid) > 0.6
@@ -62,5 +62,5 @@ let dither_residue = 64 * (clocks - floor(clocks))
 print code ideal code_error
 print period clocks dither_residue
 print tvalid
-wrdata convert.txt v(ref) v(phase)
+wrdata convert.txt v(ref) v(out_a) v(out_b)
 .endc

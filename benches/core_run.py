@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SIGNALS = ["ref", "phase", "out_a", "out_b"]
+SIGNALS = ["ref", "out_a", "out_b"]
 MID = 4096
 LEAST_SPAN = 1593
 MAX_STEPS = 63
@@ -216,7 +216,7 @@ def deck(corner, name, segments, sign=0, temp=None, step_ns=2, dither=False):
     lines += [f"r{bit} s{bit} trim{bit} 1k" for bit in range(7)]
 
     lines += [
-        "xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b",
+        "xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref out_a out_b",
         "+ nyarc_analog",
         # the logic's pins: en held high from the start, both dither bits low or high
         f".include {ROOT / 'benches/loads.inc'}",

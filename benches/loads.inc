@@ -2,7 +2,6 @@
 
 * each macro output loaded by one logic input pin
 xwref ref 0 cparasitic c=2f
-xwphase phase 0 cparasitic c=2f
 xwout_a out_a 0 cparasitic c=2f
 xwout_b out_b 0 cparasitic c=2f
 

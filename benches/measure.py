@@ -84,19 +84,37 @@ def level_at(time, values, when):
     return values[-1]
 
 
-def high_share(wave, vdd, start, end, name="phase"):
-    """Share of the time from start to end that a logic signal spends high."""
+def phase_edges(wave, vdd):
+    """The logic's phase as (rises, falls): set on A's rise, cleared on B's rise, clear before A's first rise.
+
+    A second A rise while phase is high, or a B rise while it is low, changes nothing."""
     half = vdd / 2
-    rises = crossings(wave["time"], wave[name], half)
-    falls = crossings(wave["time"], wave[name], half, rising=False)
-    high = high_time(rises, falls, start, end, level_at(wave["time"], wave[name], start) > half)
-    return high / (end - start)
+    missing = [name for name in ("out_a", "out_b") if name not in wave]
+    if missing:
+        raise MeasureError(f"phase needs {' and '.join(missing)}")
+    events = sorted([(t, True) for t in crossings(wave["time"], wave["out_a"], half)] +
+                    [(t, False) for t in crossings(wave["time"], wave["out_b"], half)])
+    rises, falls, high = [], [], False
+    for when, is_a in events:
+        if is_a and not high:
+            rises.append(when)
+        elif not is_a and high:
+            falls.append(when)
+        high = is_a
+    return rises, falls
+
+
+def phase_share(wave, vdd, start, end):
+    """Share of the time from start to end that the logic's phase is high."""
+    rises, falls = phase_edges(wave, vdd)
+    last = max([(t, True) for t in rises if t <= start] + [(t, False) for t in falls if t <= start], default=(0.0, False))
+    return high_time(rises, falls, start, end, last[1]) / (end - start)
 
 
 def phase_code(wave, vdd, periods):
     """8192 times phase's high share of the last REF periods, the exact time ratio that counting approximates."""
     start, end = window(crossings(wave["time"], wave["ref"], vdd / 2), periods)
-    return FULL * high_share(wave, vdd, start, end)
+    return FULL * phase_share(wave, vdd, start, end)
 
 
 def locked(wave, vdd, periods):
@@ -131,11 +149,18 @@ def settled_period(wave, vdd, start_time, tolerance_codes=1.0):
     ref = [t for t in crossings(wave["time"], wave["ref"], half) if t >= start_time]
     if len(ref) < 4:
         raise MeasureError(f"REF rose {len(ref)} times after {start_time:g} s")
-    codes = [FULL * high_share(wave, vdd, left, right) for left, right in zip(ref, ref[1:])]
+    codes = [FULL * phase_share(wave, vdd, left, right) for left, right in zip(ref, ref[1:])]
+
+    # a period counts only where A and B each rose exactly once in it
+    rises = {name: crossings(wave["time"], wave[name], half) for name in ("out_a", "out_b")}
+    once = [all(sum(left <= t < right for t in rises[name]) == 1 for name in rises)
+            for left, right in zip(ref, ref[1:])]
+    if not all(once[-4:]):
+        raise MeasureError("A or B did not rise once in each of the run's last four REF periods")
     final = sum(codes[-4:]) / 4
     settled = len(codes)
     for index in range(len(codes) - 1, -1, -1):
-        if abs(codes[index] - final) > tolerance_codes:
+        if not once[index] or abs(codes[index] - final) > tolerance_codes:
             break
         settled = index
     if settled > len(codes) - 4:
@@ -163,7 +188,7 @@ def simulated_us(log_text):
 def main(arguments):
     """Print figures of a waveform file: measure.py FILE VDD PERIODS."""
     path, vdd, periods = arguments[0], float(arguments[1]), int(arguments[2])
-    wave = read_wrdata(path, ["ref", "phase", "out_a", "out_b"])
+    wave = read_wrdata(path, ["ref", "out_a", "out_b"])
     print(f"code = {phase_code(wave, vdd, periods):.3f}")
     print(f"locked = {int(locked(wave, vdd, periods))}")
     print(f"period_ns = {period(wave, vdd, periods) * 1e9:.4f}")

@@ -34,7 +34,7 @@ xcore vdda vdd 0 vbp vbpc vt en ir ia ib inja injb cua cub dth0 dth1 ref out_a o
 rcua cua 0 1g
 rcub cub 0 1g
 
-* next-stage loads: one-shot clock, phase latch and logic inputs
+* next-stage loads: one-shot clock and logic inputs
 xl0 l0 ref vdd 0 sg13g2_inv_1
 xl1 l1 ref vdd 0 sg13g2_buf_1
 xla la_l out_a vdd 0 sg13g2_buf_1

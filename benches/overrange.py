@@ -46,7 +46,7 @@ def main(corner):
     ref = measure.crossings(wave["time"], wave["ref"], half)
     rows = {key: lags(wave, vdd, key) for key in ("out_a", "out_b")}
     for index, (left, right) in enumerate(zip(ref, ref[1:])):
-        share = measure.high_share(wave, vdd, left, right) * measure.FULL
+        share = measure.phase_share(wave, vdd, left, right) * measure.FULL
         (count_a, lag_a), (count_b, lag_b) = rows["out_a"][index], rows["out_b"][index]
         print(f"period {index + 1}: {(right - left) * 1e9:.2f} ns, A {count_a}x at {lag_a:.2f} ns, "
               f"B {count_b}x at {lag_b:.2f} ns, share {share:.0f}", flush=True)

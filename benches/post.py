@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-SIGNALS = ["ref", "phase", "out_a", "out_b"]
+SIGNALS = ["ref", "out_a", "out_b"]
 # the last rail is up 9 us into the startup deck
 STARTUP_RAILS_UP = 9e-6
 
@@ -124,12 +124,12 @@ WINDOW_PERIODS = 64
 
 def convert(folder, vdd):
     """Exact time ratio of phase over the logic's window, and how far the counted code lies from it."""
-    wave = measure.read_wrdata(folder / "convert.txt", ["ref", "phase"])
+    wave = measure.read_wrdata(folder / "convert.txt", ["ref", "out_a", "out_b"])
     rises = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     if len(rises) < WAIT_PERIODS + WINDOW_PERIODS:
         raise measure.MeasureError(f"REF rose {len(rises)} times, fewer than a conversion needs")
     start, end = rises[WAIT_PERIODS - 1], rises[WAIT_PERIODS + WINDOW_PERIODS - 1]
-    exact = measure.FULL * measure.high_share(wave, vdd, start, end)
+    exact = measure.FULL * measure.phase_share(wave, vdd, start, end)
     code = printed(folder, "code")
     print(f"exact_code = {exact:.3f}")
     print(f"count_residue = {abs(code - exact):.3f}")

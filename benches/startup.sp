@@ -16,7 +16,7 @@ vvdd vdd 0 pwl(0 0 {tdd} 0 {tdd + 2u} {vdd})
 xbr inp inn 0 bench_bridge vcm={vcm} vin={vin}
 xref vref 0 bench_vref
 xpins trim6 trim5 trim4 trim3 trim2 trim1 trim0 0 bench_trim sign={tsign} steps={tsteps} later={tsteps} tswitch=1
-xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b
+xdut vdda vdd 0 inp inn vref trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref out_a out_b
 + nyarc_analog
 
 * host releases reset 0.5 us after the last rail, then starts
@@ -24,7 +24,7 @@ vrst rsts 0 pwl(0 0 {tlast + 0.5u} 0 {tlast + 0.501u} {vdd})
 rrst rsts rst_n 1k
 vstart starts 0 pwl(0 0 {tlast + 0.7u} 0 {tlast + 0.701u} {vdd})
 rstart starts start 1k
-xlogic vdd 0 rst_n start ref phase out_a out_b en dth0 dth1 valid busy error
+xlogic vdd 0 rst_n start ref out_a out_b en dth0 dth1 valid busy error
 + code12 code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 nyarc_logic
 
 * The second rail starts 6 us after the first. On the first rail alone every peak came within 2.2 us

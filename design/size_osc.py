@@ -69,7 +69,7 @@ def latch():
     for name in ("xsetp0", "xsetp1", "xresp0", "xresp1", "xresp2", "xholdp0", "xholdp1"):
         print(f"{name} w=0.3u l=0.13u")
 
-    # out drives the one-shot, the phase latch and a logic buffer
+    # out drives the one-shot or the logic's input pin
     print("xoutn w=0.5u l=0.13u")
     print("xoutp w=1u l=0.13u")
 

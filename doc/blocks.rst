@@ -243,38 +243,6 @@ trim5 ... trim0     in    magnitude, LSB 9.5 nA
 tsa, tsb            out   current sunk from A's or B's cascode source
 =================== ===== ==================================================
 
-nyarc_phase (phase.spice)
--------------------------
-
-The phase latch is a static NAND set-reset latch. A's rise sets it through a
-pulse, B's rise clears it through a pulse, and ``en`` low holds it clear. Each
-pulse is the edge ANDed with a delayed, inverted copy of itself. The delay is a
-single inverter whose pull-down is 10 um long, so each pulse lasts about 1.3
-to 1.6 ns over the corners (1.64 ns at fast_hot). A B edge that comes first
-only clears a latch that is already clear, so it leaves no state behind. An
-inverter drives ``phase`` from the clear side of the latch. The block contains
-24 MOS.
-
-======== ===== ==============================================================
-Port     Dir   Function
-======== ===== ==============================================================
-vdd, vss sup   rails
-en       in    low clears ``phase``
-a, b     in    ``out_a`` and ``out_b``
-phase    out   set on A's rise, cleared on B's rise
-======== ===== ==============================================================
-
-The phase bench prints the high time of ``phase`` against the time from A's
-rise to B's rise with either edge first, and the width of both pulses.
-
-===================== ======== ========= ========
-Phase bench           typ      slow_cold fast_hot
-===================== ======== ========= ========
-``phase_error_ns``    0.040    0.066     0.032
-Set pulse             1.32 ns  1.56 ns   1.64 ns
-Clear pulse           1.32 ns  1.57 ns   1.64 ns
-===================== ======== ========= ========
-
 nyarc_caparray (caparray.spice)
 -------------------------------
 
@@ -302,9 +270,10 @@ Levels above
 
 ``nyarc_core`` (core.spice) holds REF, A, B and the array. ``nyarc_analog``
 (nyarc.spice) is the analog top, with the pins ``vdda vdd vss inp inn vref
-trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref phase out_a out_b``.
-The logic ``nyarc_ctrl`` (rtl/nyarc_ctrl.sv) drives ``en`` and ``dither[1:0]``
-and reads ``ref``, ``phase``, ``out_a`` and ``out_b``.
+trim6 trim5 trim4 trim3 trim2 trim1 trim0 en dth0 dth1 ref out_a out_b``.
+The logic ``nyarc_ctrl`` (rtl/nyarc_ctrl.sv) drives ``en`` and ``dither[1:0]``,
+reads ``ref``, ``out_a`` and ``out_b``, and makes the phase set-reset from A's
+and B's rises itself (doc/logic.rst, Phase).
 
 Start-up
 --------

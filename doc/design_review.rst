@@ -257,6 +257,82 @@ alignment with REF's rises, the A and B rise counts, reset, start and REF-stop
 sequences, the division's arithmetic and the dither's balance were worked
 through and came out sound.
 
+Review of the phase set-reset in the logic
+------------------------------------------
+
+To cut CI's CPU, the phase set-reset moved from the analog macro (a latch of
+24 MOS) into ``nyarc_ctrl``, which makes it from ``out_a`` and ``out_b`` with two
+flip-flops (doc/logic.rst, Phase). A reader who had no part in the change
+worked it through with Icarus runs of the RTL and of the synthesised netlist,
+yosys, OpenSTA at the slow corner and a Verilator lint, and ran no ngspice.
+The sequences it checked and found sound: B rising first after ``en``, a
+second A rise while set or B rise while clear, slips, the window edges, both
+timeouts, ``start`` falling in the window and back-to-back conversions. The
+nearest A and B edges in lock are 118 ns apart at fast_hot, about 30 clocks.
+Worst setup on ``clk`` at the slow corner with the 5% derate is 1.28 ns against
+1.18 ns before and hold 0.28 ns, and the logic draws 57.15 uA by ``make power``
+against 56.71 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - 16% fewer MOS evaluations a whole-circuit run take CI's CPU down by
+       about 15%, to about 1,000 CPU-minutes, which is still over the 120
+       minutes on this machine.
+     - serious
+     - Taken as one part of the cut, not the whole. ``method=trap`` saved 17%
+       and failed at fast_hot when the old latch missed pulses, so it is worth
+       another trial without the latch (not made).
+     - A whole CI on this machine (signoff/pending, ``ci_time``).
+   * - P2
+     - The conversion and acquisition decks and ``tb_power`` still read
+       ``phase``, so their rows and ``make power`` would fail.
+     - serious
+     - One set-reset rule in ``benches/measure.py`` (``phase_edges``) for the
+       core runs, ``post.convert``, ``post.acquire``, the overrange bench and
+       ``measure.main``. The decks save ``out_a`` and ``out_b``, and
+       ``tb_power`` drops the port.
+     - pytest; rows ``conversion_typical``, ``conversion_corners`` and
+       ``acquisition``; ``make power`` in CI.
+   * - P3
+     - The measurement tests drew ``phase`` apart from ``out_b``, and the new
+       rule had no tests.
+     - minor
+     - The fixture puts B's rise at A's plus the share. Tests of B first, two
+       A and two B rises, ``phase`` high across a window's start and a missing
+       column.
+     - tests/test_measure.py.
+   * - P4
+     - A slip in the window forces the code from the rise counts, so no
+       checked output sees the rule, and the testbench made A and B edges
+       after ``en`` fell. A set flip-flop that toggled on every A rise passed
+       every code and error check.
+     - minor
+     - The testbench drops edges queued before ``en`` fell, its model ignores
+       edges while ``en`` is low, and ``dut.phase`` is compared with the model
+       after every ``clk`` fall while ``en`` is high. The toggling slip then
+       differs in 1,713 of 480,439 samples.
+     - tests/test_logic.py (case "phase against its model").
+   * - P5
+     - No gate-level run checks the set-reset.
+     - minor
+     - ``tb_power`` gives B a rise before A's first and fails on a code outside
+       4096 +- 8 or on ``error``.
+     - ``make power`` in CI.
+   * - P6
+     - With B stopped, ``phase`` stays high and ``settled_period`` took the
+       acquisition as locked after one period (today's latch did the same).
+     - minor
+     - A period counts only where A and B each rose exactly once in it.
+     - tests/test_measure.py; row ``acquisition``.
+
 Review of the first cut
 -----------------------
 
@@ -287,8 +363,8 @@ moved to the 1.2 V side and the one-shot's banks stay on.
        under 1 ns at fast_hot (doc/failures/whole-circuit-timestep.rst).
      - The convert bench at every corner in CI; the command benches rerun a
        stopped transient once with a 1 ns step and print ``reruns``; rows
-       ``osc_latch_pulse``, ``oneshot_async_pulse`` and
-       ``phase_latch_pulse``.
+       ``osc_latch_pulse`` and ``oneshot_async_pulse``; the phase set-reset
+       is now logic, checked by the logic testbench.
    * - F2
      - The convert deck cost 83 s of CPU a simulated microsecond, about seven
        times the budget.

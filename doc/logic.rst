@@ -18,7 +18,6 @@ clk        in    256 MHz counting clock
 rst_n      in    asynchronous reset, active low
 start      in    conversion request, held high for the whole conversion
 ref        in    REF's ``out`` (written ``\ref`` in SystemVerilog)
-phase      in    set on A's rise, cleared on B's rise
 out_a      in    A's ``out``
 out_b      in    B's ``out``
 en         out   oscillators and one-shot on
@@ -84,6 +83,19 @@ When REF stops while A still runs, ``en`` falls after 9 to 10 of A's periods
 without a REF rise (at least 1,024 clocks), ``error`` is set and ``valid`` is
 cleared, and ``code`` keeps the last result. The logic then waits for
 ``start`` to go low before it accepts a new request.
+
+Phase
+-----
+
+``phase`` is set on A's rise and cleared on B's rise. Two flip-flops make it,
+``set_toggle`` on ``out_a`` and ``clear_toggle`` on ``out_b``, and ``phase`` is
+their exclusive OR. ``set_toggle`` toggles on A's rise only while ``phase`` is
+low and ``clear_toggle`` on B's rise only while it is high, so a second A rise
+while set, or a B rise while clear, changes nothing. A B rise that comes first
+after ``en`` (B's larger current at -40 mV) therefore leaves no state behind.
+Both are cleared while the conversion is not running. Each flip-flop reads the
+other at its own edge. In lock an A rise and the next B rise lie at least a
+third of a REF period apart, so the value read has long settled.
 
 Counting
 --------
@@ -344,7 +356,7 @@ Cosimulation
 ``make cosim`` builds ``build/cosim/nyarc_cosim.so`` with Verilator. The
 wrapper ``rtl/nyarc_cosim.sv`` holds the 256 MHz clock, so ngspice never steps
 on its edges. ``benches/logic.inc`` holds the subcircuit ``nyarc_logic``. Its
-bridges sample ``ref``, ``phase``, ``out_a`` and ``out_b`` at ``vdd``/2, each
+bridges sample ``ref``, ``out_a`` and ``out_b`` at ``vdd``/2, each
 loaded by 2 fF, and drive ``en`` and ``dither`` through 1 kohm. Kit buffers in
 these places added 28 MOS and a sequential edge to every event, about a tenth
 of a conversion's CPU. Without them the conversion at typical and 0 mV gave an

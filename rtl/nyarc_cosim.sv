@@ -3,10 +3,10 @@
 
 // One vector each way, because vlnggen reorders scalar ports. The first
 // d_cosim node of each list is the vector's MSB:
-//   inputs  = {rst_n, start, ref, phase, out_a, out_b}
+//   inputs  = {rst_n, start, ref, out_a, out_b}
 //   outputs = {en, dither[1], dither[0], code[12:0], valid, busy, error}
 module nyarc_cosim (
-  input  logic [5:0]  inputs,
+  input  logic [4:0]  inputs,
   output logic [18:0] outputs
 );
 
@@ -20,10 +20,9 @@ module nyarc_cosim (
 
   nyarc_ctrl control (
     .clk(clk),
-    .rst_n(inputs[5]),
-    .start(inputs[4]),
-    .\ref (inputs[3]),
-    .phase(inputs[2]),
+    .rst_n(inputs[4]),
+    .start(inputs[3]),
+    .\ref (inputs[2]),
     .out_a(inputs[1]),
     .out_b(inputs[0]),
     .en(en),

@@ -6,7 +6,6 @@ module nyarc_ctrl (
   input  logic        start,
   // ref is a keyword, so the port is the escaped identifier \ref
   input  logic        \ref ,
-  input  logic        phase,
   input  logic        out_a,
   input  logic        out_b,
   output logic        en,
@@ -115,6 +114,24 @@ module nyarc_ctrl (
   nyarc_ripple_counter #(.WIDTH(7)) count_b (
     .clk(out_b), .enable(window), .clear(clear_counts), .count(down_b)
   );
+
+  // ---------------------------------------------------------------------
+  // A and B domains: phase, set on A's rise and cleared on B's rise
+
+  // Each toggle reads the other at its own edge. In lock a rise of A and the
+  // next rise of B lie at least a third of a REF period apart, so the value
+  // read has long settled. A second A rise while phase is high, or a second B
+  // rise while it is low, changes nothing.
+  logic set_toggle, clear_toggle;
+  wire  phase = set_toggle ^ clear_toggle;
+
+  always_ff @(posedge out_a or negedge running)
+    if (!running)            set_toggle <= 1'b0;
+    else if (!phase)         set_toggle <= ~set_toggle;
+
+  always_ff @(posedge out_b or negedge running)
+    if (!running)            clear_toggle <= 1'b0;
+    else if (phase)          clear_toggle <= ~clear_toggle;
 
   // ---------------------------------------------------------------------
   // Count domain: high and low counters on gated copies of clk

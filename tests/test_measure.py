@@ -40,12 +40,13 @@ def square(times, period, high_from, high_to, start=0.0, count=40):
     return values
 
 
-def wave(phase_share, a_at=0.1, b_at=0.6, count=40, extra_a=None):
+def wave(phase_share, a_at=0.1, count=40, extra_a=None):
+    """REF, A and B, with B rising phase_share of a period after A."""
     times = [i * 0.1e-9 for i in range(int(count * T / 0.1e-9))]
+    b_at = a_at + phase_share
     result = {
         "time": times,
         "ref": square(times, T, 0.0, 0.5 * T, count=count),
-        "phase": square(times, T, a_at * T, (a_at + phase_share) * T, count=count),
         "out_a": square(times, T, a_at * T, (a_at + 0.5) * T, count=count),
         "out_b": square(times, T, b_at * T, min(b_at + 0.3, 0.98) * T, count=count),
     }
@@ -64,6 +65,43 @@ def test_crossings_rising_and_falling():
 def test_phase_code_known_share():
     code = measure.phase_code(wave(0.3), VDD, 10)
     assert code == pytest.approx(0.3 * 8192, abs=0.5)
+
+
+def test_phase_is_set_by_a_and_cleared_by_b():
+    # B rises first, then A twice and B twice: phase is high from A's first rise to B's second
+    times = [i * 1e-9 for i in range(100)]
+    def pulses(*starts):
+        return [VDD if any(s <= t < s + 5e-9 for s in starts) else 0.0 for t in times]
+    run = {"time": times, "out_a": pulses(20e-9, 40e-9), "out_b": pulses(5e-9, 60e-9, 80e-9)}
+    rises, falls = measure.phase_edges(run, VDD)
+    assert rises == pytest.approx([20e-9], abs=1e-9) and falls == pytest.approx([60e-9], abs=1e-9)
+    assert measure.phase_share(run, VDD, 0.0, 99e-9) == pytest.approx(40 / 99, abs=0.02)
+    assert measure.phase_share(run, VDD, 30e-9, 50e-9) == pytest.approx(1.0)
+    assert measure.phase_share(run, VDD, 65e-9, 99e-9) == 0.0
+
+
+def test_phase_high_across_the_window_start():
+    # A rises 0.1 period before REF and B 0.2 after it, so phase is high 0.3 of each period
+    # and already high when each measured period starts
+    times = [i * 0.2e-9 for i in range(int(12 * T / 0.2e-9))]
+    run = {"time": times, "ref": square(times, T, 0.0, 0.5 * T, count=12),
+           "out_a": square(times, T, 0.9 * T, 1.3 * T, count=11),
+           "out_b": square(times, T, 1.2 * T, 1.6 * T, count=11)}
+    assert measure.phase_code(run, VDD, 8) == pytest.approx(0.3 * 8192, abs=2)
+
+
+def test_phase_needs_both_oscillators():
+    run = wave(0.3)
+    del run["out_b"]
+    with pytest.raises(measure.MeasureError, match="needs out_b"):
+        measure.phase_code(run, VDD, 10)
+
+
+def test_settled_period_fails_with_b_stopped():
+    run = wave(0.5, count=30)
+    run["out_b"] = [0.0] * len(run["time"])
+    with pytest.raises(measure.MeasureError, match="did not rise once"):
+        measure.settled_period(run, VDD, 0.0)
 
 
 def test_phase_code_other_share_catches_swapped_edges():
@@ -93,7 +131,7 @@ def test_settled_period_counts_from_start():
     late = wave(0.25, count=30)
     cut = 10 * T + 0.05 * T
     merged = dict(base)
-    merged["phase"] = [v if t < cut else w for t, v, w in zip(base["time"], late["phase"], base["phase"])]
+    merged["out_b"] = [v if t < cut else w for t, v, w in zip(base["time"], late["out_b"], base["out_b"])]
     periods, codes = measure.settled_period(merged, VDD, 0.0)
     assert periods == 10
     assert codes[0] == pytest.approx(0.25 * 8192, abs=1)
@@ -184,8 +222,8 @@ def test_convert_exact_code_and_residue(tmp_path, capsys):
     count = post.WAIT_PERIODS + post.WINDOW_PERIODS + 3
     base = wave(0.3, count=count)
     with (tmp_path / "convert.txt").open("w") as handle:
-        for t, r, p in zip(base["time"][::5], base["ref"][::5], base["phase"][::5]):
-            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {p:.6e}\n")
+        for t, r, a, b in zip(base["time"][::5], base["ref"][::5], base["out_a"][::5], base["out_b"][::5]):
+            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {a:.6e} {t:.6e} {b:.6e}\n")
     (tmp_path / "run.log").write_text("code = 2.470000e+03\n")
     figures = figures_of(capsys, post.convert, tmp_path)
     assert figures["exact_code"] == pytest.approx(0.3 * 8192, abs=1.0)
@@ -195,8 +233,8 @@ def test_convert_exact_code_and_residue(tmp_path, capsys):
 def test_convert_needs_a_whole_conversion(tmp_path):
     base = wave(0.3, count=20)
     with (tmp_path / "convert.txt").open("w") as handle:
-        for t, r, p in zip(base["time"], base["ref"], base["phase"]):
-            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {p:.6e}\n")
+        for t, r, a, b in zip(base["time"], base["ref"], base["out_a"], base["out_b"]):
+            handle.write(f"{t:.6e} {r:.6e} {t:.6e} {a:.6e} {t:.6e} {b:.6e}\n")
     (tmp_path / "run.log").write_text("code = 4096\n")
     with pytest.raises(measure.MeasureError, match="fewer than a conversion"):
         post.convert(tmp_path, VDD)
@@ -426,7 +464,6 @@ def ref_only(period, first, count=12):
     """REF alone with its first rise at `first`, and A and B locked to it."""
     times = [i * 0.2e-9 for i in range(int((first + count * period) / 0.2e-9))]
     return {"time": times, "ref": square(times, period, first, first + period / 2, count=count),
-            "phase": square(times, period, first + 0.1 * period, first + 0.4 * period, count=count),
             "out_a": square(times, period, first + 0.1 * period, first + 0.6 * period, count=count),
             "out_b": square(times, period, first + 0.4 * period, first + 0.9 * period, count=count)}
 

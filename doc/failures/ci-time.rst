@@ -146,8 +146,9 @@ CI of commit 556d925 the codes moved by at most 0.15 code and no lock decision
 changed (README, Simulator settings and CPU). These cut about 13% of the core
 runs' simulated time and 15% of the acquisition's, about 7% of CI's CPU.
 
-The lever left is the circuit's cost a REF period. Taking the phase latch out
-of the analog macro and into the logic, which receives A and B already, would
-save about 16% of every whole-circuit run. It changes the architecture, so it
-needs its own review and is not made. The overrun stands in signoff/pending
-(``ci_time``).
+The phase set-reset then moved out of the analog macro into the logic, which
+receives A and B already (doc/logic.rst, Phase; its review is in
+doc/design_review.rst). On the 1.2 us deck the macro without its latch took
+13,797 transient iterations on 310 MOS against 15,226 on 334, about 16% fewer
+MOS evaluations. No CI has run with it yet, and the overrun stands in
+signoff/pending (``ci_time``) until one has.

@@ -10,7 +10,10 @@ every later A edge cleared both at once, and ``phase`` gave a pulse of about
 every period instead of about 3,200. The detector remembered an edge that a
 set-reset from A's rise to B's rise must forget.
 
-The latch now sets on A's rise and is cleared by a short pulse made from B's
-rising edge, so a B edge that comes first leaves no state behind. The phase
-bench checks both orders at every corner (row phase_latch_error); the first
-latch misses it by 399.6 ns at typical.
+The analog latch that replaced it set on A's rise and was cleared by a short
+pulse made from B's rising edge, so a B edge that came first left no state
+behind, and a phase bench checked both orders at every corner, where the first
+latch missed by 399.6 ns at typical. The phase set-reset is now two flip-flops
+of the logic (doc/logic.rst, Phase). A B rise while ``phase`` is low changes
+nothing there either, and the logic testbench's case "B rises first after en"
+checks it.

@@ -8,10 +8,10 @@ asynchronous reset. At reltol 1e-3 the latch missed clears and its code was
 off by up to 1,700 codes, and the 54 MOS of the cells were about an eighth of
 the whole circuit's devices.
 
-The latch is now a static NAND set-reset latch of 24 MOS. Set and clear are
-pulses made from A's and B's rises by a single inverter with a 10 um pull-down,
-which lasts 1.32 ns at typical, 1.56 ns at slow_cold and 1.64 ns at fast_hot
-(phase bench, ``set_pulse_ns`` and ``clear_pulse_ns``). The delay is longest
-at fast_hot, because the long device loses more mobility with heat than it
-gains from the process. ``phase_latch_error`` is 0.040, 0.066 and 0.032 ns at
-the three corners.
+It was followed by a static NAND set-reset latch of 24 MOS, whose set and
+clear were pulses made from A's and B's rises by a single inverter with a 10 um
+pull-down (1.32 to 1.64 ns over the corners, with a phase error of 0.032 to
+0.066 ns). That latch cost about 16% of every whole-circuit run's MOS
+evaluations and is gone too. The phase set-reset is now two flip-flops of the
+logic (doc/logic.rst, Phase), which take A's and B's rises themselves and need
+no pulse.

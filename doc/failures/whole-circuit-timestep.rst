@@ -33,10 +33,10 @@ The simulator setting and the circuit were both changed.
 * Every switch that acts each period now sits on a node within 0 to 1.2 V and
   is driven from the 1.2 V side. The level shifters are gone, the one-shot's
   banks stay on, and no switch leaves a node floating.
-* The kit flip-flops and gates in the oscillators, the one-shot and the phase
-  latch are replaced by static latches of plain lv devices. No asynchronous
-  set or reset pulse is narrower than 1 ns at fast_hot (rows
-  ``osc_latch_pulse``, ``oneshot_async_pulse`` and ``phase_latch_pulse``).
+* The kit flip-flops and gates in the oscillators and the one-shot are
+  replaced by static latches of plain lv devices, and the phase set-reset is
+  logic (doc/logic.rst, Phase). No asynchronous set or reset pulse is narrower
+  than 1 ns at fast_hot (rows ``osc_latch_pulse`` and ``oneshot_async_pulse``).
 
 The rebuilt circuit still stops at the default ``chgtol`` (at 2.1 us at
 typical) and at ``reltol=1e-3`` (at 1.1 us), so neither is a speed lever.

@@ -16,7 +16,7 @@ module tb_nyarc_ctrl;
   logic [12:0] code;
 
   nyarc_ctrl dut (
-    .clk, .rst_n, .start, .\ref (ref_out), .phase, .out_a, .out_b,
+    .clk, .rst_n, .start, .\ref (ref_out), .out_a, .out_b,
     .en, .dither, .code, .valid, .busy, .error
   );
 
@@ -28,6 +28,7 @@ module tb_nyarc_ctrl;
   real fraction = 0.5;          // phase high fraction
   int  slip_a_period = -1;      // REF period index given an extra A rise
   int  slip_b_period = -1;
+  bit  b_first = 0;             // B rises once before A's first rise after en
   int  stop_period = -1;        // REF stops after this many rises
   real free_clocks = 140.0;     // A's own period once REF stops
   bit  a_stops = 0;             // A stops with REF instead of running on
@@ -51,6 +52,7 @@ module tb_nyarc_ctrl;
       #(0.5);
       period_ns = (period_clocks + 0.25 * dither[0] + 0.5 * dither[1]) * CLOCK_NS;
       pulse_a(period_ns, lag_a, ref_rises == slip_a_period);
+      if (b_first && ref_rises == 1) pulse_b(period_ns, 0.01, 0);
       pulse_b(period_ns, lag_a + fraction, ref_rises == slip_b_period);
       #(period_ns / 2 - 0.5);
       ref_out = 0;
@@ -71,13 +73,16 @@ module tb_nyarc_ctrl;
     wait (en_falls != falls);
   end
 
+  // A pulse queued before en fell is dropped, so that no edge belongs to no conversion
   task automatic pulse_a(real period_ns, real at, bit extra);
+    int falls;
+    falls = en_falls;
     fork
       begin
-        #(at * period_ns - 0.5) out_a = 1;
+        #(at * period_ns - 0.5) if (en_falls == falls) out_a = 1;
         #(period_ns / 2) out_a = 0;
         if (extra) begin
-          #(0.1 * period_ns) out_a = 1;
+          #(0.1 * period_ns) if (en_falls == falls) out_a = 1;
           #(0.1 * period_ns) out_a = 0;
         end
       end
@@ -85,26 +90,38 @@ module tb_nyarc_ctrl;
   endtask
 
   task automatic pulse_b(real period_ns, real at, bit extra);
+    int falls;
+    falls = en_falls;
     fork
       begin
-        #(at * period_ns - 0.5) out_b = 1;
+        #(at * period_ns - 0.5) if (en_falls == falls) out_b = 1;
         #(period_ns / 2) out_b = 0;
         if (extra) begin
-          #(0.1 * period_ns) out_b = 1;
+          #(0.1 * period_ns) if (en_falls == falls) out_b = 1;
           #(0.1 * period_ns) out_b = 0;
         end
       end
     join_none
   endtask
 
-  // phase detector model: set on A's rise, cleared on B's rise
-  always @(posedge out_a) phase = 1;
-  always @(posedge out_b) phase = 0;
+  // phase model: set on A's rise, cleared on B's rise, clear while en is low
+  always @(posedge out_a) if (en) phase = 1;
+  always @(posedge out_b) if (en) phase = 0;
   always @(negedge en) begin
     en_falls++;
     phase = 0;
     out_a = 0;
     out_b = 0;
+  end
+
+  // the logic's own phase against the model, just after every clk fall while en is high
+  int phase_samples, phase_mismatches;
+  always @(negedge clk) begin
+    #(0.05);
+    if (en) begin
+      phase_samples++;
+      phase_mismatches += (dut.phase !== phase);
+    end
   end
 
   // count the window's clocks with phase high and low as the logic should
@@ -163,6 +180,7 @@ module tb_nyarc_ctrl;
     fraction = high_fraction;
     slip_a_period = -1;
     slip_b_period = -1;
+    b_first = 0;
     stop_period = -1;
     a_stops = 0;
     ref_rises = 0;
@@ -423,6 +441,20 @@ module tb_nyarc_ctrl;
     check(window_starts >= 2 && window_start_misses == 0,
           $sformatf("%0d back-to-back windows start 33 LFSR states apart (%0d misses)",
                     window_starts, window_start_misses));
+
+    // B first after en, last so that the earlier cases keep their dither
+    // sequence: the phase logic must keep no state from it
+    configure(128.4, 0.5);
+    b_first = 1;
+    $display("B rises first after en");
+    convert(result, result_error);
+    check(!result_error, "error low");
+    check(result >= 4096 - SAMPLING_CODES && result <= 4096 + SAMPLING_CODES,
+          $sformatf("code %0d against the ideal 4096 within %0d codes", result, SAMPLING_CODES));
+
+    $display("phase against its model");
+    check(phase_samples > 0 && phase_mismatches == 0,
+          $sformatf("%0d of %0d clk samples with en high differ", phase_mismatches, phase_samples));
 
     if (failures == 0) $display("ALL CHECKS PASSED");
     else $display("%0d CHECKS FAILED", failures);

@@ -19,9 +19,9 @@ rppd resistors, cap_cmim units and mirrors against the 0.5 V reference.
                      replica half ────────── ir ─► [osc REF] ─ ref ──┬─┤
                                                       ▲   dither     │ │
   trim[6:0] ► [trim DAC] ─► tsa / tsb                 │              │ ▼
-                        [one-shot] ◄── ref ───────────┘   inja, injb │ [phase] ─ phase ─┐
-                            └──── I_P pulses into A's and B's C1     │                  │
-  clk, rst_n, start ──► [nyarc_ctrl: wait, count, divide] ◄──────────┴──────────────────┘
+                        [one-shot] ◄── ref ───────────┘   inja, injb │ │
+                            └──── I_P pulses into A's and B's C1     │ │
+  clk, rst_n, start ──► [nyarc_ctrl: phase, wait, count, divide] ◄───┴─┘
                             └─► en, dither[1:0], code[12:0], valid, busy, error
 ```
 
@@ -86,8 +86,6 @@ runs to its end in CI.
 | oneshot_bias_kick (vbp) | oneshot | 0.13 mV | 0.12 mV | 0.14 mV | at most 1 mV |
 | oneshot_charge_share (stretch) | oneshot | 0.021% | 0.016% | 0.029% | at most 0.2% |
 | oneshot_async_pulse | oneshot | 1.83 ns | 2.79 ns | 1.56 ns | at least 1 ns |
-| phase_latch_error | phase | 0.041 ns | 0.067 ns | 0.032 ns | at most 0.5 ns |
-| phase_latch_pulse | phase | 1.31 ns | 1.55 ns | 1.63 ns | at least 1 ns |
 | bias_ramp_overshoot | biasramp | 1.98 | 1.00 | 1.69 | at most 2.5 |
 | bias_ramp_lv_peak | biasramp | 0.90 V | 0.74 V | 0.88 V | at most 1.32 V |
 | vddok_vdda_trip | biastrip | 2.53 V | 2.77 V | 2.15 V | 2.0 to 2.9 V |
@@ -179,9 +177,11 @@ between +57.5 and +58.75 mV at typical, and a conversion at +62 mV set
 
 ### Simulator settings and CPU
 
-The analog macro is 334 MOS: bias 40, transconductor 46, trim 19, one-shot 60,
-REF, A and B 43 each with REF's 16 dither switches in the array, phase latch
-24. The logic's bridges sample the macro's outputs directly, each loaded by
+The analog macro is 310 MOS: bias 40, transconductor 46, trim 19, one-shot 60,
+REF, A and B 43 each with REF's 16 dither switches in the array. The phase
+set-reset is two flip-flops of the logic, which takes A and B anyway. As a
+latch of 24 MOS in the macro it cost about 16% of every whole-circuit run's MOS
+evaluations (doc/failures/ci-time.rst). The logic's bridges sample the macro's outputs directly, each loaded by
 2 fF, and drive `en` and the dither bits through 1 kOhm; the benches without
 the logic load and drive these pins the same way (benches/loads.inc), with no
 kit cell, which saved about 15% of a core run's CPU against the kit buffers and
