@@ -115,7 +115,10 @@ rejected points).
   whole span runs with ``xmu=0.45`` the codes at typ and slow_cold came within
   0.3 code of gear's, but at fast_hot the phase latch missed set and clear
   pulses at -40 mV (per-period codes 4841, 4381, 3204 and later 4845, against
-  3204 with gear) and the +40 mV run stopped at 2.05 us.
+  3204 with gear) and the +40 mV run stopped at 2.05 us. Without the phase
+  latch (below) the fast_hot span with trap gave 1779.14 codes, but its -40 mV
+  run stopped with timestep too small at 2.55 us and went through only on its
+  1 ns rerun. A stop in one run of two costs more than trap saves.
 * 1 fF wire loads on every series-stack node of the latches and gates: 15,682.
   With 1 fF on every logic node of the one-shot and the phase latch as well:
   15,705.
