@@ -227,6 +227,18 @@ periods and a rail step throws REF out of its period.
 
 ### CI time
 
+CI of commit 57ff788 (`bash .ci/run` in a fresh clone, empty HOME, 8 cores,
+`signoff run -j 8`) passed with SIGNOFF OPEN (spec 37 of 44 items, every
+failure on signoff/pending; pytest 77 passed) in 123.4 minutes of wall time and
+938.6 CPU-minutes, 3.4 minutes over CI's 120. Its whole-circuit benches took
+868.0 CPU-minutes: convert 333.6 (44.4 s a simulated us, longest run 43.5
+minutes), offset 213.2, trim 73.3, startup 69.8, acquire 61.8, supply 59.8,
+usable 31.7, span 16.0 and current 8.8. One run reran at 1 ns (the untrimmed
+run of offset slow_cold sample 4, stopped at 5.98 us). The startup runs, about
+23 to 26 minutes each and started after the specification's earlier rows,
+ended last. The later commit that moves the usable bench's row ahead of the
+block benches was not run through CI. The tables below are of earlier CIs.
+
 `bash .ci/run` in a fresh clone of commit a1b9784, with an empty HOME, on
 8 cores with one ngspice a core (`signoff run -j 8`), took 74.3 minutes of
 wall time and 559.6 CPU-minutes (user and system time of every process under
