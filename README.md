@@ -237,7 +237,20 @@ usable 31.7, span 16.0 and current 8.8. One run reran at 1 ns (the untrimmed
 run of offset slow_cold sample 4, stopped at 5.98 us). The startup runs, about
 23 to 26 minutes each and started after the specification's earlier rows,
 ended last. The later commit that moves the usable bench's row ahead of the
-block benches was not run through CI. The tables below are of earlier CIs.
+block benches was not run through CI. The tables after this one are of
+earlier CIs.
+
+| Bench | Runs | Simulated µs | CPU-minutes | CPU s a simulated µs | Share of CI's CPU | Longest run, wall minutes | reruns |
+|---|---|---|---|---|---|---|---|
+| convert | 9 | 451 | 333.6 | 44.4 | 36% | 43.5 | 0 |
+| offset | 18 | 259 | 213.2 | 49.3 | 23% | 17.1 | 1 |
+| trim | 12 | 87 | 73.3 | 50.3 | 8% | 6.4 | 0 |
+| startup | 3 | 138 | 69.8 | 30.3 | 7% | 25.8 | 0 |
+| acquire | 6 | 72 | 61.8 | 51.7 | 7% | 11.5 | 0 |
+| supply | 3 | 73 | 59.8 | 49.4 | 6% | 21.1 | 0 |
+| usable | 3 | 38 | 31.7 | 49.8 | 3% | 13.9 | 0 |
+| span | 3 | 20 | 16.0 | 47.4 | 2% | 6.0 | 0 |
+| current | 1 | 11 | 8.8 | 48.0 | 1% | 8.9 | 0 |
 
 `bash .ci/run` in a fresh clone of commit a1b9784, with an empty HOME, on
 8 cores with one ngspice a core (`signoff run -j 8`), took 74.3 minutes of
